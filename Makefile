@@ -3,10 +3,14 @@
 CELLS := haush_path haush_ota haush_cmfb haush_bias haush_trim haush_preamp haush_latch haush_drv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := haush_ota haush_cmfb
+CONFIGS := haush $(DRAWN)
 
-.PHONY: all netlists rtl test test-rtl top signoff clean
+.PHONY: all netlists rtl layouts extracted pictures test test-rtl test-flops top signoff clean
 
-all: netlists rtl
+all: netlists rtl layouts extracted
+
+include $(DRAWN:%=layout/%.mk)
 
 netlists: $(NETLISTS)
 
@@ -17,16 +21,33 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+layouts: $(DRAWN:%=build/layout/%.gds)
+
+# Each analog configuration judges one drawn leaf with the other beside it as
+# extracted by sign-off, so both extractions must exist before any bench runs.
+extracted: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+pictures: $(DRAWN:%=doc/%_layout.png)
+
 rtl: build/rtl/haush_ctrl.vvp
 
 build/rtl/haush_ctrl.vvp: rtl/haush_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: test-rtl
+test: test-rtl test-flops
 
 test-rtl: build/rtl/haush_ctrl_tb.vvp
 	vvp -n $<
+
+# a plain synthesis must keep all three copies of every flip-flop
+test-flops:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/count_flops.log -c tests/rtl/count_flops.tcl
 
 build/rtl/haush_ctrl_tb.vvp: rtl/haush_ctrl.sv tests/rtl/haush_ctrl_tb.sv
 	@mkdir -p build/rtl
@@ -37,7 +58,7 @@ top: all
 	signoff sim signoff/haush.toml top --corner tt
 
 signoff: all
-	signoff run signoff/haush.toml
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 clean:
 	rm -rf build

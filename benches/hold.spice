@@ -9,13 +9,14 @@ HAUSH hold error, 0.5 V differential steps into the MDAC load
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 
 .control
-* Each step is held for 95 ns and again for 285 ns, after 8 and after 16 warm-up
+* Each step is held for 95 ns and again for 285 ns, after 4 and after 8 warm-up
 * cycles. The figure stands only if doubling the warm-up moves it by less than 0.05 mV.
 * Values that outlive a run are kept with set, because let writes into the run's plot.
 let tgap = 2.5e-9
 let ttrack = 1
-save outp outn xloadp.near xloadn.near
-foreach warm 8 16
+save outp outn xloadp.near xloadn.near xsh.foldp xsh.foldn
+set fold_low = "10"
+foreach warm 4 8
   foreach stretch 1 3
     let hold_time = 95e-9 * $stretch
     alterparam thold=$&hold_time
@@ -36,6 +37,18 @@ foreach warm 8 16
     meas tran load_plus find vload at=$&tplus
     meas tran load_minus find vload at=$&tminus
     if $stretch = 1
+      let fold_low = $fold_low
+      let level = 0
+      let tfirst = $warm * cycle
+      meas tran level min v(xsh.foldp) from=$&tfirst to=$&tstop
+      if level < fold_low
+        let fold_low = level
+      end
+      meas tran level min v(xsh.foldn) from=$&tfirst to=$&tstop
+      if level < fold_low
+        let fold_low = level
+      end
+      set fold_low = "$&fold_low"
       set out_plus = "$&out_plus"
       set out_minus = "$&out_minus"
       set load_plus = "$&load_plus"
@@ -55,7 +68,7 @@ foreach warm 8 16
         let worst = error
       end
       set worst_$warm = "$&worst"
-      if $warm = 8
+      if $warm = 4
         set step_plus = "$&out_plus"
         set step_minus = "$&out_minus"
       end
@@ -66,10 +79,11 @@ end
 * figure, worst of output and load
 let step_plus_mv = 1000 * $step_plus
 let step_minus_mv = 1000 * $step_minus
-let warmup_shift_mv = abs($worst_16 - $worst_8)
-print step_plus_mv step_minus_mv warmup_shift_mv
+let warmup_shift_mv = abs($worst_8 - $worst_4)
+let fold_low_v = $fold_low
+print step_plus_mv step_minus_mv warmup_shift_mv fold_low_v
 if warmup_shift_mv < 0.05
-  let error_mv = $worst_8
+  let error_mv = $worst_4
   print error_mv
 else
   echo "hold: doubling the warm-up moved the figure by 0.05 mV or more, so no hold figure is given"

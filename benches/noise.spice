@@ -19,7 +19,7 @@ rnoise_reference noise_reference 0 1k noisy=0
 
 .control
 * end-of-hold values of a zero-input sample
-save outp outn gpa gpb gna gnb cmc
+save outp outn gpa gpb gna gnb cmc xsh.xpa.flip_gate
 tran 0.5n 1.6u 0 2n
 let tend = 6 * 200e-9 + 194.5e-9
 let value = 0
@@ -43,11 +43,16 @@ set held_gnb = "$&value"
 let value = 0
 meas tran value find v(cmc) at=$&tend
 set held_cmc = "$&value"
+let overdrive = v(xsh.xpa.flip_gate) - v(outp)
+let value = 0
+meas tran value find overdrive at=$&tend
+set held_flip = "$&value"
 
 * frozen hold state tied to those values
 alterparam frozen=1
 alterparam preset_level=0
 alterparam tie_r=1
+alterparam load_tie=1
 alterparam tie_outp=$held_outp
 alterparam tie_outn=$held_outn
 alterparam tie_pa=$held_gpa
@@ -55,6 +60,8 @@ alterparam tie_pb=$held_gpb
 alterparam tie_na=$held_gna
 alterparam tie_nb=$held_gnb
 alterparam tie_cmc=$held_cmc
+alterparam tie_flip=$held_flip
+alterparam tie_flip_r=1
 reset
 op
 let mismatch = 0

@@ -13,6 +13,7 @@ HAUSH loop stability in hold, differential and common mode
 .include include/core_bench.spice
 .include include/ties.spice
 .include ../spice/haush_sh.spice
+.include include/leaves.spice
 
 * loop breaks, shorts while the transient runs
 .param break_l=1e-12 inject_c=1e-18 dm_ac=0 cm_ac=0
@@ -32,7 +33,7 @@ vinject_cm inject_cm 0 dc 0 ac {cm_ac}
 
 .control
 * end-of-hold and end-of-track values of zero-input samples
-save outp outn gpa gpb gna gnb cmc
+save outp outn gpa gpb gna gnb cmc xsh.xpa.flip_gate
 tran 0.5n 1.5u 0 2n
 let tend = 6 * 200e-9 + 194.5e-9
 let value = 0
@@ -56,6 +57,10 @@ set hold_gnb = "$&value"
 let value = 0
 meas tran value find v(cmc) at=$&tend
 set hold_cmc = "$&value"
+let overdrive = v(xsh.xpa.flip_gate) - v(outp)
+let value = 0
+meas tran value find overdrive at=$&tend
+set hold_flip = "$&value"
 let tend = 7 * 200e-9 + 90e-9
 let value = 0
 meas tran value find v(outp) at=$&tend
@@ -84,6 +89,7 @@ set cm_worst = "1000"
 alterparam break_l=1e9
 alterparam preset_level=0
 alterparam tie_r=1
+alterparam load_tie=1
 alterparam inject_c=1
 * runs: 1 and 2 hold with the MDAC sampling, 3 and 4 hold with the MDAC parked
 * (the load during calibration), each differential then common mode; 5 track
@@ -102,6 +108,8 @@ foreach run 1 2 3 4 5
   alterparam tie_na=$hold_gna
   alterparam tie_nb=$hold_gnb
   alterparam tie_cmc=$hold_cmc
+  alterparam tie_flip=$hold_flip
+  alterparam tie_flip_r=1
   alterparam dm_ac=0.5
   alterparam cm_ac=0
   if $run > 2
@@ -116,6 +124,7 @@ foreach run 1 2 3 4 5
     alterparam tie_na=$track_gna
     alterparam tie_nb=$track_gnb
     alterparam tie_cmc=$track_cmc
+    alterparam tie_flip_r=1e15
   end
   if $run % 2 = 0
     alterparam dm_ac=0

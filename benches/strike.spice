@@ -1,4 +1,4 @@
-HAUSH strike recovery, 0.5 pC of electrons on a top plate and on a bottom plate
+HAUSH strike recovery, 0.5 pC of electrons on a floating node
 .include include/references.spice
 .include include/phases.spice
 .include include/load_phases.spice
@@ -8,83 +8,157 @@ HAUSH strike recovery, 0.5 pC of electrons on a top plate and on a bottom plate
 .include ../spice/haush_sh.spice
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 
-* 0.5 pC double exponential, 5 ps rise and 200 ps fall, 20 ns into the hold of the
-* +0.5 V sample after the warm-up; the next sample is 0 V
-.param warm=8 qgate=0 qbottom=0
+* 0.5 pC double exponential, 5 ps rise and 200 ps fall, 20 ns into the hold of a
+* +0.5 V sample after the warm-up; the next sample is -0.5 V, a full step from
+* the shorted outputs. struck picks the node: 1 a top plate (sister gate), 2 a
+* bottom plate, 3 cmc, 4 cmref, 5 nbias, 6 pbias, 7 vcasn, 8 vcasp; 0 runs
+* the top plate and then the bottom plate and gives the worse.
+.param alternate=1 warm=4 struck=0 qstrike=0
 .param tstrike={(warm+1)*tcyc+thold_start+20n}
-istrike_gate gpa 0 exp(0 {qgate/195p} {tstrike} 5p {tstrike} 200p)
-istrike_bottom bpa 0 exp(0 {qbottom/195p} {tstrike} 5p {tstrike} 200p)
+.param tail={195p}
+vstruck struck_level 0 {struck}
+istrike_1 gpa 0 exp(0 {(struck==1)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_2 bpa 0 exp(0 {(struck==2)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_3 cmc 0 exp(0 {(struck==3)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_4 cmref 0 exp(0 {(struck==4)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_5 nbias 0 exp(0 {(struck==5)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_6 pbias 0 exp(0 {(struck==6)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_7 vcasn 0 exp(0 {(struck==7)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_8 vcasp 0 exp(0 {(struck==8)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
 
 .control
-* runs: unstruck (case 0), then the top plate (1) and the bottom plate (2) struck,
-* each with normal holds and with holds three times as long
-* Values that outlive a run are kept with set, because let writes into the run's plot.
+* runs: unstruck, then each struck node with normal holds and with holds three
+* times as long. Values that outlive a run are kept with set, because let writes
+* into the run's plot.
+let warm = 4
+save outp outn gpa bpa cmc vcmi vinp p1e struck_level xsh.xpa.input_gate xsh.xpa.flip_gate
 set worst_struck = "0"
 set worst_next = "0"
-save outp outn gpa bpa vcmi
-foreach case 0 1 2
+set worst_switch = "0"
+set node_low = "10"
+set vcmi_low = "10"
+set cm_high = "0"
+
+* unstruck run, which also reads the node to strike
+let cycle = 200e-9
+let tstop = (warm + 3) * cycle
+tran 0.5n $&tstop 0 2n
+let vout = v(outp) - v(outn)
+let tstruck = (warm + 2) * cycle - 5.5e-9
+let tnext = tstruck + cycle
+let value = 0
+meas tran value find vout at=$&tstruck
+set struck_none = "$&value"
+meas tran value find vout at=$&tnext
+set next_none = "$&value"
+let level = v(struck_level)
+if level[0] < 0.5
+  set cases = ( 1 2 )
+else
+  let node = level[0]
+  set cases = "$&node"
+end
+foreach node $cases
+  alterparam struck=$node
   foreach stretch 1 3
-    alterparam qgate=0
-    alterparam qbottom=0
-    if $case = 1
-      alterparam qgate=0.5p
-    end
-    if $case = 2
-      alterparam qbottom=0.5p
-    end
+    alterparam qstrike=0.5p
     let hold_time = 95e-9 * $stretch
     alterparam thold=$&hold_time
     reset
     let cycle = 105e-9 + hold_time
-    let tstop = 12 * cycle
+    let tstop = (warm + 3) * cycle
     tran 0.5n $&tstop 0 2n
     let vout = v(outp) - v(outn)
-    let tstruck = 10 * cycle - 5.5e-9
+    let tstruck = (warm + 2) * cycle - 5.5e-9
     let tnext = tstruck + cycle
-    let tstrike = 9 * cycle + 125e-9
-    let struck = 0
-    let next = 0
-    meas tran struck find vout at=$&tstruck
-    meas tran next find vout at=$&tnext
-    if $case = 0
-      set struck_none = "$&struck"
-      set next_none = "$&next"
-    else
-      let worst_struck = $worst_struck
-      let worst_next = $worst_next
-      if $stretch = 1
-        set next_short = "$&next"
-        let error = 1000 * abs(struck - $struck_none)
-        if error > worst_struck
-          let worst_struck = error
-        end
-        let error = 1000 * abs(next - $next_none)
-        if error > worst_next
-          let worst_next = error
-        end
-        let node_low = 0
-        let vcmi_low = 0
-        if $case = 1
-          meas tran node_low min v(gpa) from=$&tstrike to=$&tnext
-        else
-          meas tran node_low min v(bpa) from=$&tstrike to=$&tnext
-        end
-        meas tran vcmi_low min v(vcmi) from=$&tstrike to=$&tnext
-      else
-        let error = 1000 * abs(next - $next_short)
-        if error > worst_next
-          let worst_next = error
-        end
+    let struck_value = 0
+    let next_value = 0
+    meas tran struck_value find vout at=$&tstruck
+    meas tran next_value find vout at=$&tnext
+    if $stretch = 1
+      set next_short = "$&next_value"
+      let worst = $worst_struck
+      let error = 1000 * abs(struck_value - $struck_none)
+      if error > worst
+        let worst = error
       end
-      set worst_struck = "$&worst_struck"
-      set worst_next = "$&worst_next"
+      set worst_struck = "$&worst"
+      let worst = $worst_next
+      let error = 1000 * abs(next_value - $next_none)
+      if error > worst
+        let worst = error
+      end
+      set worst_next = "$&worst"
+
+      * struck node, vcmi and the output common mode through the next sample
+      let tstrike = (warm + 1) * cycle + 125e-9
+      let low = 0
+      if $node = 2
+        meas tran low min v(bpa) from=$&tstrike to=$&tnext
+      end
+      if $node = 1
+        meas tran low min v(gpa) from=$&tstrike to=$&tnext
+      end
+      if $node = 3
+        meas tran low min v(cmc) from=$&tstrike to=$&tnext
+      end
+      if $node < 4
+        let worst = $node_low
+        if low < worst
+          let worst = low
+        end
+        set node_low = "$&worst"
+      end
+      meas tran low min v(vcmi) from=$&tstrike to=$&tnext
+      let worst = $vcmi_low
+      if low < worst
+        let worst = low
+      end
+      set vcmi_low = "$&worst"
+      let high = 0
+      let cm = (v(outp) + v(outn)) / 2
+      meas tran high max cm from=$&tstruck to=$&tnext
+      let worst = $cm_high
+      if high > worst
+        let worst = high
+      end
+      set cm_high = "$&worst"
+
+      * worst terminal voltages of the struck path's switches
+      let stress = vector(9)
+      let stress[0] = vecmax(abs(v(xsh.xpa.input_gate) - v(bpa)))
+      let stress[1] = vecmax(abs(v(xsh.xpa.input_gate) - v(vinp)))
+      let stress[2] = vecmax(abs(v(vinp) - v(bpa)))
+      let stress[3] = vecmax(abs(v(xsh.xpa.flip_gate) - v(bpa)))
+      let stress[4] = vecmax(abs(v(xsh.xpa.flip_gate) - v(outp)))
+      let stress[5] = vecmax(abs(v(outp) - v(bpa)))
+      let stress[6] = vecmax(abs(v(p1e) - v(gpa)))
+      let stress[7] = vecmax(abs(v(p1e) - v(vcmi)))
+      let stress[8] = vecmax(abs(v(vcmi) - v(gpa)))
+      let worst = $worst_switch
+      if vecmax(stress) > worst
+        let worst = vecmax(stress)
+      end
+      set worst_switch = "$&worst"
+    else
+      let worst = $worst_next
+      let error = 1000 * abs(next_value - $next_short)
+      if error > worst
+        let worst = error
+      end
+      set worst_next = "$&worst"
     end
   end
 end
 
-* figures, worst of the two nodes
+* figures, worst over the struck nodes
 let struck_error_mv = $worst_struck
 let next_error_mv = $worst_next
+let node_low_v = $node_low
+let vcmi_low_v = $vcmi_low
+let cm_high_v = $cm_high
+let switch_max_v = $worst_switch
+print node_low_v vcmi_low_v cm_high_v switch_max_v
 print struck_error_mv next_error_mv
 .endc
 .end

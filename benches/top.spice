@@ -38,7 +38,7 @@ xloadp outp vcmo sample sample_b park vdd 0 mdac_load
 xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 
 .control
-save outp outn cal ready
+save outp outn cal ready vinp vcmi xip.p1e xip.xsh.gpa xip.xsh.bpa xip.xsh.xcore.xpa.input_gate xip.xsh.xcore.xpa.flip_gate
 tran 0.5n 7u 0 2n
 let vout = v(outp) - v(outn)
 
@@ -80,8 +80,22 @@ while n < 35
   end
   let n = n + 1
 end
+* worst terminal voltages of one path's switches over the whole run
+let stress = vector(9)
+let stress[0] = vecmax(abs(v(xip.xsh.xcore.xpa.input_gate) - v(xip.xsh.bpa)))
+let stress[1] = vecmax(abs(v(xip.xsh.xcore.xpa.input_gate) - v(vinp)))
+let stress[2] = vecmax(abs(v(vinp) - v(xip.xsh.bpa)))
+let stress[3] = vecmax(abs(v(xip.xsh.xcore.xpa.flip_gate) - v(xip.xsh.bpa)))
+let stress[4] = vecmax(abs(v(xip.xsh.xcore.xpa.flip_gate) - v(outp)))
+let stress[5] = vecmax(abs(v(outp) - v(xip.xsh.bpa)))
+let stress[6] = vecmax(abs(v(xip.p1e) - v(xip.xsh.gpa)))
+let stress[7] = vecmax(abs(v(xip.p1e) - v(vcmi)))
+let stress[8] = vecmax(abs(v(vcmi) - v(xip.xsh.gpa)))
+let switch_max_v = vecmax(stress)
+print stress
+
 let offset_mv = 1000 * offset
 let error_mv = 1000 * worst
-print offset_mv wakeup_us error_mv
+print offset_mv wakeup_us error_mv switch_max_v
 .endc
 .end

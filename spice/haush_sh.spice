@@ -26,17 +26,13 @@ xota ipa ipb ina inb outp outn foldp foldn cmc_ota nbias pbias vcasn vcasp vdd v
 xcmfb outp outn vcmo cmc_sense cmref p1 p1_b q2 q2_b pre pre_b vdd vss haush_cmfb
 xtrim t4 t3 t2 t1 t0 foldp foldn ntrim pd vdd vss haush_trim
 
-* estimated wire loads
+* estimated wire loads of the undrawn leaves; the OTA and CMFB come extracted
 xwpa vinp outp gpa vcmi vss haush_path_wires
 xwpb vinp outp gpb vcmi vss haush_path_wires
 xwna vinn outn gna vcmi vss haush_path_wires
 xwnb vinn outn gnb vcmi vss haush_path_wires
-xwota ipa ipb ina inb outp outn foldp foldn cmc_ota nbias pbias vcasn vcasp vdd vss haush_ota_wires
-xwcmfb outp outn vcmo cmc_sense cmref p1 p1_b q2 q2_b pre pre_b vdd vss haush_cmfb_wires
 xwtrim t4 t3 t2 t1 t0 foldp foldn ntrim pd vdd vss haush_trim_wires
 .ends haush_sh_core
 
 .include wires/haush_path.spice
-.include wires/haush_ota.spice
-.include wires/haush_cmfb.spice
 .include wires/haush_trim.spice

@@ -124,17 +124,17 @@ C {devices/lab_pin.sym} 380 -50 0 1 {name=l77 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 340 -80 0 0 {name=l78 sig_type=std_logic lab=pd_b}
 C {devices/lab_pin.sym} 380 -80 0 1 {name=l79 sig_type=std_logic lab=vdd}
 T {NMOS cascode gate} 560 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -500 0 0 {name=MPCN L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -500 0 0 {name=MPCN L=1 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -530 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 -470 0 1 {name=l81 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 600 -500 0 0 {name=l82 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 640 -500 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -360 0 0 {name=MCN L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -360 0 0 {name=MCN L=0.5 W=3.6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -390 0 1 {name=l84 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 640 -330 0 1 {name=l85 sig_type=std_logic lab=cnsrc}
 C {devices/lab_pin.sym} 600 -360 0 0 {name=l86 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 640 -360 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 640 -240 0 0 {name=RCN W=0.69 L=88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 -240 0 0 {name=RCN W=0.69 L=29.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l88 sig_type=std_logic lab=cnsrc}
 C {devices/lab_pin.sym} 640 -210 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -240 0 0 {name=l90 sig_type=std_logic lab=vss}
@@ -145,17 +145,17 @@ C {devices/lab_pin.sym} 640 -70 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 -100 0 0 {name=l93 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 640 -100 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {PMOS cascode gate} 820 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -500 0 0 {name=RCP W=0.69 L=141 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -500 0 0 {name=RCP W=0.69 L=41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -530 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l96 sig_type=std_logic lab=cpsrc}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l97 sig_type=std_logic lab=vss}
 T {sets Vds of the folding sources} 940 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -360 0 0 {name=MCP L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -360 0 0 {name=MCP L=0.5 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -390 0 1 {name=l98 sig_type=std_logic lab=cpsrc}
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l99 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 860 -360 0 0 {name=l100 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 900 -360 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -220 0 0 {name=MNCP L=1 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -220 0 0 {name=MNCP L=1 W=7.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -250 0 1 {name=l102 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 900 -190 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 -220 0 0 {name=l104 sig_type=std_logic lab=ngate}
@@ -199,18 +199,53 @@ C {devices/lab_pin.sym} 1420 -250 0 1 {name=l130 sig_type=std_logic lab=npre}
 C {devices/lab_pin.sym} 1420 -190 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -220 0 0 {name=l132 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1420 -220 0 1 {name=l133 sig_type=std_logic lab=vss}
-T {CMFB reference} 1600 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -500 0 0 {name=MPCM L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -530 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 -470 0 1 {name=l135 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 1640 -500 0 0 {name=l136 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1680 -500 0 1 {name=l137 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -360 0 0 {name=MCM L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -390 0 1 {name=l138 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 1680 -330 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1640 -360 0 0 {name=l140 sig_type=std_logic lab=cmref}
-C {devices/lab_pin.sym} 1680 -360 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {sized so cmref sits at the cmc balance} 1720 -370 0 0 0.25 0.25 {}
+T {CMFB reference: half-scale replica of one output branch} 1600 -1180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -1100 0 0 {name=MRS L=1 W=61 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -1130 0 1 {name=l900 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -1070 0 1 {name=l901 sig_type=std_logic lab=rfold}
+C {devices/lab_pin.sym} 1580 -1100 0 0 {name=l902 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1620 -1100 0 1 {name=l903 sig_type=std_logic lab=vdd}
+T {half a folding source} 1660 -1110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -800 0 0 {name=MRT L=1 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -830 0 1 {name=l904 sig_type=std_logic lab=rtail}
+C {devices/lab_pin.sym} 1920 -770 0 1 {name=l905 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1880 -800 0 0 {name=l906 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1920 -800 0 1 {name=l907 sig_type=std_logic lab=vss}
+T {half of one side of the tail} 1960 -810 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -950 0 0 {name=MRTC L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -980 0 1 {name=l908 sig_type=std_logic lab=rfold}
+C {devices/lab_pin.sym} 1920 -920 0 1 {name=l909 sig_type=std_logic lab=rtail}
+C {devices/lab_pin.sym} 1880 -950 0 0 {name=l910 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 1920 -950 0 1 {name=l911 sig_type=std_logic lab=vss}
+T {holds rtail near the tail node} 1960 -960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -950 0 0 {name=MRD L=2 W=57 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -980 0 1 {name=l912 sig_type=std_logic lab=rfold}
+C {devices/lab_pin.sym} 2220 -920 0 1 {name=l913 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -950 0 0 {name=l914 sig_type=std_logic lab=ntrim}
+C {devices/lab_pin.sym} 2220 -950 0 1 {name=l915 sig_type=std_logic lab=vss}
+T {half the trim current of one side} 2260 -960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -950 0 0 {name=MRX L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -980 0 1 {name=l900 sig_type=std_logic lab=rfold}
+C {devices/lab_pin.sym} 2520 -920 0 1 {name=l901 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 -950 0 0 {name=l902 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2520 -950 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {half of one side of the cross-pair tail} 2560 -960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -950 0 0 {name=MRC L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -980 0 1 {name=l916 sig_type=std_logic lab=rfold}
+C {devices/lab_pin.sym} 1620 -920 0 1 {name=l917 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 1580 -950 0 0 {name=l918 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 1620 -950 0 1 {name=l919 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -800 0 0 {name=MRNC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -830 0 1 {name=l920 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 1620 -770 0 1 {name=l921 sig_type=std_logic lab=rsrc}
+C {devices/lab_pin.sym} 1580 -800 0 0 {name=l922 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 1620 -800 0 1 {name=l923 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -650 0 0 {name=MRSK L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -680 0 1 {name=l924 sig_type=std_logic lab=rsrc}
+C {devices/lab_pin.sym} 1620 -620 0 1 {name=l925 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 -650 0 0 {name=l926 sig_type=std_logic lab=cmref}
+C {devices/lab_pin.sym} 1620 -650 0 1 {name=l927 sig_type=std_logic lab=vss}
+T {one OTA sink: cmref is its gate at the branch current} 1660 -660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 -220 0 0 {name=MZCM L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -250 0 1 {name=l142 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 1680 -190 0 1 {name=l143 sig_type=std_logic lab=vss}

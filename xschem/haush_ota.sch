@@ -141,3 +141,14 @@ C {devices/lab_pin.sym} 1460 -230 0 0 {name=l_dec_nbias_bottom sig_type=std_logi
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -260 0 0 {name=Cdec_vcasn model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -290 0 0 {name=l_dec_vcasn_top sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 1580 -230 0 0 {name=l_dec_vcasn_bottom sig_type=std_logic lab=vss}
+T {folding clamps: off near 1.5 V, they catch a folding node that falls below about 0.7 V while a step slews} 1700 -1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -900 0 0 {name=MCLP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -930 0 1 {name=l900 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -870 0 1 {name=l901 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 1780 -900 0 0 {name=l902 sig_type=std_logic lab=foldp}
+C {devices/lab_pin.sym} 1820 -900 0 1 {name=l903 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MCLN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -930 0 1 {name=l904 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 -870 0 1 {name=l905 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 1980 -900 0 0 {name=l906 sig_type=std_logic lab=foldn}
+C {devices/lab_pin.sym} 2020 -900 0 1 {name=l907 sig_type=std_logic lab=vdd}

@@ -5,10 +5,10 @@ vdd vdd 0 {vdd}
 vlow low 0 0
 vtrim4 t4 0 {vdd}
 
-* preset for the first microsecond, as the controller does at wake-up; the
+* preset while the bias starts, as the controller does at wake-up; the
 * small-signal benches set preset_level to 0 for their frozen operating point
-.param preset_level={vdd}
-vpreset preset 0 pwl(0 {preset_level} 1u {preset_level} 1.0003u 0)
+.param preset_level={vdd} preset_end=400n
+vpreset preset 0 pwl(0 {preset_level} {preset_end} {preset_level} {preset_end+0.3n} 0)
 xbias low nbias pbias vcasn vcasp ntrim npre cmref vdd 0 haush_bias
 xdrv ph1 ph1e ph2 low low preset p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b en strobe vdd 0 haush_drv
 xsh vinp vinn outp outn vcmi vcmo p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b
@@ -17,12 +17,13 @@ xsh vinp vinn outp outn vcmi vcmo p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b
 xloadp outp vcmo sample sample_b park vdd 0 mdac_load
 xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 
-* input pattern 0, +0.5, 0, -0.5 V differential, changed in the middle of each hold
-.param tin={thold_start+thold/2}
+* input pattern 0, +0.5, 0, -0.5 V differential, changed in the middle of each
+* hold; alternate=1 gives +0.5, -0.5, +0.5 and so on
+.param tin={thold_start+thold/2} alternate=0
 vincm incm 0 0.9
-vplus_p inp1 incm pulse(0 0.25 {tin} 1n 1n {tcyc-1n} {4*tcyc})
-vminus_p inp_s inp1 pulse(0 -0.25 {tin+2*tcyc} 1n 1n {tcyc-1n} {4*tcyc})
-vplus_n inn1 incm pulse(0 -0.25 {tin} 1n 1n {tcyc-1n} {4*tcyc})
-vminus_n inn_s inn1 pulse(0 0.25 {tin+2*tcyc} 1n 1n {tcyc-1n} {4*tcyc})
+vplus_p inp1 incm pulse(0 0.25 {tin} 1n 1n {tcyc-1n} {(4-2*alternate)*tcyc})
+vminus_p inp_s inp1 pulse(0 -0.25 {tin+(2-alternate)*tcyc} 1n 1n {tcyc-1n} {(4-2*alternate)*tcyc})
+vplus_n inn1 incm pulse(0 -0.25 {tin} 1n 1n {tcyc-1n} {(4-2*alternate)*tcyc})
+vminus_n inn_s inn1 pulse(0 0.25 {tin+(2-alternate)*tcyc} 1n 1n {tcyc-1n} {(4-2*alternate)*tcyc})
 rinp inp_s vinp 50
 rinn inn_s vinn 50

@@ -23,3 +23,22 @@ rtie_nb gnb tie_nb_m {tie_r} noisy=0
 ltie_nb tie_nb_m tie_nb_n 1e9
 rtie_cmc cmc tie_cmc_m {tie_r} noisy=0
 ltie_cmc tie_cmc_m tie_cmc_n 1e9
+
+* The boosted gate of each flip switch floats at DC as well, and left alone it
+* settles near vdd, where the switch barely conducts at high outputs. In the
+* frozen hold state (tie_flip_r of 1) it is held at its end-of-hold overdrive
+* above the output, read from the transient; the bootstrap capacitor carries it
+* at AC.
+.param tie_flip=1.6 tie_flip_r=1e15
+btie_fpa tie_fpa_n 0 v={tie_flip + v(outp)}
+btie_fpb tie_fpb_n 0 v={tie_flip + v(outp)}
+btie_fna tie_fna_n 0 v={tie_flip + v(outn)}
+btie_fnb tie_fnb_n 0 v={tie_flip + v(outn)}
+rtie_fpa xsh.xpa.flip_gate tie_fpa_m {tie_flip_r} noisy=0
+ltie_fpa tie_fpa_m tie_fpa_n 1e9
+rtie_fpb xsh.xpb.flip_gate tie_fpb_m {tie_flip_r} noisy=0
+ltie_fpb tie_fpb_m tie_fpb_n 1e9
+rtie_fna xsh.xna.flip_gate tie_fna_m {tie_flip_r} noisy=0
+ltie_fna tie_fna_m tie_fna_n 1e9
+rtie_fnb xsh.xnb.flip_gate tie_fnb_m {tie_flip_r} noisy=0
+ltie_fnb tie_fnb_m tie_fnb_n 1e9

@@ -3,6 +3,11 @@
 module haush_ctrl_tb;
 
   localparam real PERIOD = 200.0;
+  localparam int FILTER_NS = 10;
+
+  // state word of the default WAIT_CYCLES, then five synchroniser stages
+  localparam int WORD = 13;
+  localparam int FLOPS = WORD + 5;
 
   logic clk = 1'b0;
   logic pd_req;
@@ -15,18 +20,81 @@ module haush_ctrl_tb;
   int passed = 0;
   int failed = 0;
 
-  haush_ctrl dut (.*);
+  haush_ctrl #(.PD_DELAY_NS(FILTER_NS)) dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
   // comparator model: decides half a period after each trial code appears
   always @(trim) comp <= #(PERIOD / 2) offset_lsb > $itor(trim) - 15.5;
 
+  // output watch
+  bit watching = 1'b0;
+  int changes = 0;
+  logic [4:0] held_trim;
+  always @(trim, ready, cal, preset, pd_ana) if (watching) changes++;
+
+  // upsets of one copy, by deposit or by a force over part of a cycle
+  for (genvar copy = 0; copy < 3; copy++) begin : upsets
+    logic [FLOPS-1:0] flops;
+    logic [WORD-1:0] forced_word;
+    logic forced_bit;
+
+    assign flops = {
+      dut.copies[copy].copy.word,
+      dut.copies[copy].copy.release_meta,
+      dut.copies[copy].copy.release_sync,
+      dut.copies[copy].copy.load_meta,
+      dut.copies[copy].copy.load_sync,
+      dut.copies[copy].copy.load_confirm
+    };
+
+    task flip(input int position);
+      case (position)
+        0: dut.copies[copy].copy.load_confirm = ~dut.copies[copy].copy.load_confirm;
+        1: dut.copies[copy].copy.load_sync = ~dut.copies[copy].copy.load_sync;
+        2: dut.copies[copy].copy.load_meta = ~dut.copies[copy].copy.load_meta;
+        3: dut.copies[copy].copy.release_sync = ~dut.copies[copy].copy.release_sync;
+        4: dut.copies[copy].copy.release_meta = ~dut.copies[copy].copy.release_meta;
+        default:
+        dut.copies[copy].copy.word[position-5] = ~dut.copies[copy].copy.word[position-5];
+      endcase
+    endtask
+
+    task hold(input int position, input real span);
+      forced_word = dut.copies[copy].copy.word;
+      if (position >= 5) forced_word[position-5] = ~forced_word[position-5];
+      forced_bit = ~flops[position];
+      case (position)
+        0: force dut.copies[copy].copy.load_confirm = forced_bit;
+        1: force dut.copies[copy].copy.load_sync = forced_bit;
+        2: force dut.copies[copy].copy.load_meta = forced_bit;
+        3: force dut.copies[copy].copy.release_sync = forced_bit;
+        4: force dut.copies[copy].copy.release_meta = forced_bit;
+        default: force dut.copies[copy].copy.word = forced_word;
+      endcase
+      #(span);
+      case (position)
+        0: release dut.copies[copy].copy.load_confirm;
+        1: release dut.copies[copy].copy.load_sync;
+        2: release dut.copies[copy].copy.load_meta;
+        3: release dut.copies[copy].copy.release_sync;
+        4: release dut.copies[copy].copy.release_meta;
+        default: release dut.copies[copy].copy.word;
+      endcase
+    endtask
+  end
+
+  function automatic string flop_name(input int position);
+    string names[5] = '{"load_confirm", "load_sync", "load_meta", "release_sync", "release_meta"};
+    if (position < 5) return names[position];
+    return $sformatf("word[%0d]", position - 5);
+  endfunction
+
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
     else begin
       failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0.3f ns: %s", $realtime, what);
     end
   endtask
 
@@ -53,12 +121,17 @@ module haush_ctrl_tb;
     return code;
   endfunction
 
+  function automatic bit copies_agree();
+    return upsets[0].flops == upsets[1].flops && upsets[1].flops == upsets[2].flops;
+  endfunction
+
   task automatic search_case(input real offset);
     offset_lsb = offset;
     pd_req = 1'b1;
     #(PERIOD * 1.3);
     check(pd_ana && !cal && !ready && (^{preset, trim}) !== 1'bx, "outputs in power-down");
     wake();
+    #1ps;
     check(!pd_ana, "pd_ana released at once");
     wait_ready(30);
     #1;
@@ -68,11 +141,72 @@ module haush_ctrl_tb;
       check(residual(offset) > 0.0 && residual(offset) <= 1.0, $sformatf("residual %.2f LSB", residual(offset)));
   endtask
 
+  // a calibrated controller, ready with the code of offset_lsb
+  task automatic calibrate(input real offset);
+    offset_lsb = offset;
+    pd_req = 1'b1;
+    #(PERIOD);
+    wake();
+    wait_ready(30);
+    repeat (2) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic watch();
+    held_trim = trim;
+    changes = 0;
+    watching = 1'b1;
+  endtask
+
+  // outputs must not have moved, and every copy must be repaired
+  task automatic steady(input string what);
+    repeat (6) @(posedge clk);
+    #1;
+    watching = 1'b0;
+    check(changes == 0 && ready && !cal && !preset && !pd_ana && trim == held_trim && copies_agree(), what);
+  endtask
+
+  task automatic flip_copy(input int copy, input int position);
+    case (copy)
+      0: upsets[0].flip(position);
+      1: upsets[1].flip(position);
+      default: upsets[2].flip(position);
+    endcase
+  endtask
+
+  task automatic hold_copy(input int copy, input int position, input real span);
+    case (copy)
+      0: upsets[0].hold(position, span);
+      1: upsets[1].hold(position, span);
+      default: upsets[2].hold(position, span);
+    endcase
+  endtask
+
+  task automatic pd_pulse(input real offset, input real width, input string where);
+    @(posedge clk);
+    watch();
+    #(PERIOD + offset);
+    pd_req = 1'b1;
+    #(width);
+    pd_req = 1'b0;
+    steady($sformatf("%.1f ns pd_req pulse %s", width, where));
+  endtask
+
+  task automatic load_pulse(input real width);
+    @(posedge clk);
+    watch();
+    #(PERIOD - width / 2);
+    trim_load = 1'b1;
+    #(width);
+    trim_load = 1'b0;
+    steady($sformatf("%.0f ns trim_load pulse across an edge", width));
+  endtask
+
   int wait_edges;
   real offsets[10] = '{0.0, 0.3, -0.3, 7.7, -12.2, 15.4, -15.4, 3.5, 22.0, -22.0};
   initial begin
     pd_req = 1'b1;
-    #1;
+    #(FILTER_NS + 1);
     check((^{pd_ana, cal, preset, trim, ready}) !== 1'bx, "no unknown output in reset");
 
     // plain searches over the range, both signs
@@ -100,7 +234,7 @@ module haush_ctrl_tb;
     #1;
     check(ready && trim == 5'd3 && !cal, "trim_load loads trim_in");
     trim_load = 1'b0;
-    repeat (3) @(posedge clk);
+    repeat (4) @(posedge clk);
     #1;
     check(cal, "falling trim_load starts a search");
     wait_ready(20);
@@ -142,19 +276,101 @@ module haush_ctrl_tb;
     wake();
     while (!cal) @(posedge clk);
     @(posedge clk);
-    #5 dut.copy_b = dut.copy_b ^ 14'h3FFF;
+    #5 dut.copies[1].copy.word = ~dut.copies[1].copy.word;
     @(posedge clk);
     #1;
-    check(dut.copy_a == dut.copy_b && dut.copy_b == dut.copy_c, "copies agree after a flip");
+    check(copies_agree(), "copies agree after a flip");
     wait_ready(20);
     #1;
     check(trim == expected(9.1), "search survives a flipped copy");
-    #5 dut.copy_c[4] = ~dut.copy_c[4];
+    #5 dut.copies[2].copy.word[4] = ~dut.copies[2].copy.word[4];
     #1;
     check(trim == expected(9.1), "trim holds while a copy is wrong");
-    dut.copy_a[13:12] = 2'd1;
+    dut.copies[0].copy.word[WORD-1-:2] = 2'd1;
     #1;
     check(!cal && ready, "state holds while a copy is wrong");
+
+    // a load_sync upset held for one clock after the search
+    calibrate(5.0);
+    check(trim == expected(5.0), "search for offset 5.00");
+    @(posedge clk);
+    watch();
+    #5 hold_copy(0, 1, PERIOD);
+    steady("load_sync of one copy forced high for a clock");
+
+    // every flip-flop of every copy flipped after the search
+    for (int copy = 0; copy < 3; copy++) begin
+      for (int position = 0; position < FLOPS; position++) begin
+        @(posedge clk);
+        watch();
+        #5 flip_copy(copy, position);
+        steady($sformatf("copy %0d %s flipped after an edge", copy, flop_name(position)));
+      end
+    end
+
+    // and held across an edge for part of a cycle
+    for (int copy = 0; copy < 3; copy++) begin
+      for (int position = 0; position < FLOPS; position++) begin
+        @(negedge clk);
+        watch();
+        #25 hold_copy(copy, position, 150.0);
+        steady($sformatf("copy %0d %s held across an edge", copy, flop_name(position)));
+      end
+    end
+
+    // pd_req pulses of a few ns, clear of the edges and across each edge
+    for (int i = 0; i < 3; i++) begin
+      real width;
+      width = i == 0 ? 0.3 : i == 1 ? 3.0 : 5.0;
+      pd_pulse(-PERIOD / 4, width, "between edges");
+      pd_pulse(-width / 2, width, "across a rising edge");
+      pd_pulse(-PERIOD / 2 - width / 2, width, "across a falling edge");
+    end
+
+    // trim_load pulses shorter than a clock across a rising edge
+    load_pulse(3.0);
+    load_pulse(100.0);
+    load_pulse(190.0);
+
+    // a trim_load seen on exactly two edges loads
+    trim_in = 5'd11;
+    @(posedge clk);
+    #(PERIOD - 10) trim_load = 1'b1;
+    #(PERIOD + 20) trim_load = 1'b0;
+    repeat (2) @(posedge clk);
+    #1;
+    check(ready && !cal && trim == 5'd11, "trim_load seen on two edges loads trim_in");
+    repeat (2) @(posedge clk);
+    #1;
+    check(cal, "search after the two-edge trim_load");
+    wait_ready(20);
+
+    // a short low on a held trim_load neither loads again nor starts a search
+    trim_load = 1'b1;
+    repeat (5) @(posedge clk);
+    #1;
+    check(ready && !cal && trim == 5'd11, "held trim_load loads trim_in");
+    watch();
+    #(PERIOD - 51) trim_load = 1'b0;
+    #100 trim_load = 1'b1;
+    steady("100 ns low on a held trim_load");
+    trim_load = 1'b0;
+    repeat (4) @(posedge clk);
+    #1;
+    check(cal, "search after the held trim_load falls");
+    wait_ready(20);
+    #1;
+    check(ready && trim == expected(5.0), "search after the filtered glitch");
+
+    // a request just longer than the filter still resets and powers down
+    @(posedge clk);
+    #50 pd_req = 1'b1;
+    #(FILTER_NS + 1);
+    check(pd_ana && preset && !ready && !cal, "pd_req longer than the filter resets");
+    pd_req = 1'b0;
+    wait_ready(30);
+    #1;
+    check(ready && trim == expected(5.0), "search after a request just past the filter");
 
     // clock gated in power-down
     pd_req = 1'b1;
@@ -165,8 +381,8 @@ module haush_ctrl_tb;
       check(!dut.gated_clk, "clock stays stopped");
     end
 
-    $display("haush_ctrl: %0d passed, %0d failed", passed, failed);
-    if (failed) $fatal(1, "haush_ctrl bench failed");
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed) $fatal(1, "haush_ctrl testbench failed");
     $finish;
   end
 
