@@ -36,6 +36,9 @@ let late = 0
 meas tran trimmed find vout at=3594.5n
 meas tran late find vout at=3794.5n
 let trimmed_mv = 500 * (trimmed + late)
+let common_mode = (v(outp) + v(outn)) / 2
+let out_cm_v = 0
+meas tran out_cm_v find common_mode at=3594.5n
 meas tran untrimmed find vout at=4994.5n
 meas tran late find vout at=5194.5n
 let untrimmed_mv = 500 * (untrimmed + late)
@@ -49,6 +52,6 @@ foreach line t4 t3 t2 t1 t0
   let code = code + weight * (level gt 0.9)
   let weight = weight / 2
 end
-print code trimmed_mv untrimmed_mv
+print code trimmed_mv untrimmed_mv out_cm_v
 .endc
 .end

@@ -15,29 +15,30 @@ HAUSH strike recovery, 0.5 pC of electrons on a floating node
 * the top plate and then the bottom plate and gives the worse.
 .param alternate=1 warm=4 struck=0 qstrike=0
 .param tstrike={(warm+1)*tcyc+thold_start+20n}
-.param tail={195p}
+.param charge_time={195p}
 vstruck struck_level 0 {struck}
-istrike_1 gpa 0 exp(0 {(struck==1)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
-istrike_2 bpa 0 exp(0 {(struck==2)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
-istrike_3 cmc 0 exp(0 {(struck==3)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
-istrike_4 cmref 0 exp(0 {(struck==4)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
-istrike_5 nbias 0 exp(0 {(struck==5)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
-istrike_6 pbias 0 exp(0 {(struck==6)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
-istrike_7 vcasn 0 exp(0 {(struck==7)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
-istrike_8 vcasp 0 exp(0 {(struck==8)*qstrike/tail} {tstrike} 5p {tstrike} 200p)
+istrike_1 gpa 0 exp(0 {(struck==1)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
+istrike_2 bpa 0 exp(0 {(struck==2)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
+istrike_3 cmc 0 exp(0 {(struck==3)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
+istrike_4 cmref 0 exp(0 {(struck==4)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
+istrike_5 nbias 0 exp(0 {(struck==5)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
+istrike_6 pbias 0 exp(0 {(struck==6)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
+istrike_7 vcasn 0 exp(0 {(struck==7)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
+istrike_8 vcasp 0 exp(0 {(struck==8)*qstrike/charge_time} {tstrike} 5p {tstrike} 200p)
 
 .control
 * runs: unstruck, then each struck node with normal holds and with holds three
 * times as long. Values that outlive a run are kept with set, because let writes
 * into the run's plot.
 let warm = 4
-save outp outn gpa bpa cmc vcmi vinp p1e struck_level xsh.xpa.input_gate xsh.xpa.flip_gate
+save outp outn gpa bpa cmc vcmi vinp p1e struck_level xsh.xota.tail xsh.xpa.input_gate xsh.xpa.flip_gate
 set worst_struck = "0"
 set worst_next = "0"
 set worst_switch = "0"
 set node_low = "10"
 set vcmi_low = "10"
 set cm_high = "0"
+set tail_low = "10"
 
 * unstruck run, which also reads the node to strike
 let cycle = 200e-9
@@ -109,6 +110,12 @@ foreach node $cases
         end
         set node_low = "$&worst"
       end
+      meas tran low min v(xsh.xota.tail) from=$&tstrike to=$&tnext
+      let worst = $tail_low
+      if low < worst
+        let worst = low
+      end
+      set tail_low = "$&worst"
       meas tran low min v(vcmi) from=$&tstrike to=$&tnext
       let worst = $vcmi_low
       if low < worst
@@ -157,8 +164,9 @@ let next_error_mv = $worst_next
 let node_low_v = $node_low
 let vcmi_low_v = $vcmi_low
 let cm_high_v = $cm_high
+let tail_low_v = $tail_low
 let switch_max_v = $worst_switch
-print node_low_v vcmi_low_v cm_high_v switch_max_v
+print node_low_v vcmi_low_v tail_low_v cm_high_v switch_max_v
 print struck_error_mv next_error_mv
 .endc
 .end

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below gives the failing case, its
 severity, the fix and the test or run that now covers it. A second reading of
-the plan added the cases H1 to H5, and the first circuits added D1 to D5. Where a
-case is not covered yet, the table says so and gives the reason.
+the plan added the cases H1 to H5, and the first circuits added D1 to D5. A
+review of the first circuit's netlists and waveforms added V1 to V8, and runs
+at crossed corners added X1 to X3. Where a case is not covered yet, the table
+says so and gives the reason.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +68,8 @@ case is not covered yet, the table says so and gives the reason.
        conducts from vcmi and vcmi must recover within one track.
      - The strike bench prints the lowest voltage of the struck node and of
        vcmi.
-     - strike. The tail and the worst switch terminal voltages are not printed
-       yet.
+     - strike, which also prints the lowest tail voltage and the worst
+       terminal voltages of the struck path's switches.
    * - R7
      - medium
      - A fixed wait shorter than the slowest start-up, and a pd_req pulse
@@ -88,8 +90,10 @@ case is not covered yet, the table says so and gives the reason.
      - The rule covers gate-source, gate-drain and drain-source at every
        instant. Edges of the bootstrap turn-on reach 20 to 80 mV above the
        supply for tens of picoseconds.
-     - Not covered yet: the top and strike benches do not print the worst
-       terminal voltages.
+     - top and strike print the worst gate-source, gate-drain and
+       drain-source voltage of one path's three switches (switch_max_v). A
+       bottom-plate strike still puts up to 1.99 V across the off input
+       switch at ff_hot, which is the case this row describes.
    * - R10
      - medium
      - With free outputs in track the open-loop OTA rails and every hold slews.
@@ -141,8 +145,8 @@ case is not covered yet, the table says so and gives the reason.
        previous decision.
      - clk rises in the middle of ph1, long after the latch fires at the end of
        ph2.
-     - offset at the nominal clk edge. Not covered yet at both ends of an
-       allowed skew.
+     - offset at the nominal clk edge, and the row offset_clk_skew with clk
+       30 ns either side of the middle of ph1 at ss_cold.
    * - H4
      - medium
      - An MDAC that keeps its series switch running during calibration loads
@@ -158,24 +162,28 @@ case is not covered yet, the table says so and gives the reason.
        the flip switches are bootstrapped. The load keeps the plan's
        transmission gate, and the next stage is asked to use bootstrapped
        series switches.
-     - hold. The case holds: at ss_cold the load capacitor ends 2.3 mV short,
-       and the row stands on the pending list.
+     - hold. Closed: the bench load now stands for the
+       first MDAC with a bootstrapped series switch.
    * - D1
      - medium
      - The OTA needed a cross-coupled pair on the folding nodes for gain, which
        the plan does not have. It cancels about 70% of the folding-node
        conductance, and at 100% the folding nodes would latch.
-     - Kept with a fixed small tail. Its margin under mismatch, strikes and
-       other process corners is not checked yet.
-     - Not covered yet
+     - Kept with a fixed small tail. See V4.
+     - ota_gain, ota_gain_mismatch
    * - D2
      - medium
      - The bootstrap gate of each flip switch floats in a frozen hold state,
        so the operating point of the noise and stability benches depends on
        leakage there.
-     - The noise bench refuses a figure when the operating point misses the
+     - The noise and stability benches now hold each boosted flip gate at
+       its end-of-hold overdrive from the transient through 1 GH, as they
+       hold the top plates. Left floating it settled near vdd, and with the
+       output common mode at vcmo the flip switches barely conducted at
+       ss_cold, which read as 54 degrees of differential margin. The noise
+       bench still refuses a figure when the operating point misses the
        transient by more than 5 mV.
-     - noise
+     - noise, stability
    * - D3
      - high
      - With the MDAC parked (its series switch opens before our hold ends, and
@@ -199,6 +207,89 @@ case is not covered yet, the table says so and gives the reason.
      - The output common mode sits 15 to 25 mV below vcmo, because cmref does
        not track the balance point of the CMFB control over corners. At
        ss_cold the low output then reaches 0.33 V at full scale.
-     - Not fixed yet: cmref needs a replica of the output branch.
-     - top (27.6 mV at ss_cold, on the pending list)
-
+     - cmref now comes from a half-scale replica of one output branch in
+       haush_bias, within 1 mV of the balance point at every corner.
+     - top, output_common_mode
+   * - V1
+     - high
+     - 0.5 pC of electrons on cmc 20 ns into hold pulled it to -0.6 V, the
+       sinks turned off, and the output common mode climbed to 1.5 to 1.8 V
+       for several cycles, so the -0.5 V sample two cycles later was 21 mV off
+       at tt and 127 mV at ss_cold.
+     - cmc is returned to cmref in every ph1, so a struck charge is gone by
+       the next hold, and an LVT clamp from vdd with its gate on vcmo catches
+       cmc near 0.4 V, so cmref has little charge to give back. Resetting cmc
+       to cmref opens the loop on cmref, so cmref comes from the replica of
+       D5.
+     - strike_loops: 0.5 pC on each of cmc, cmref, nbias, pbias, vcasn and
+       vcasp at every corner, judged as the strike row; output_common_mode
+       prints the end-of-hold output common mode at ss_cold over 10 seeds.
+   * - V2
+     - high
+     - One upset of the trim_load synchroniser after calibration reloads
+       trim_in and reruns the search. A sub-ns pulse on pd_req resets all
+       three copies, and a trim_load glitch across an edge reaches all three.
+       A generic synthesis merged the three copies into one.
+     - Every flip-flop, synchronisers included, sits in three copies with
+       their own reset gates, voted on every edge. pd_req acts only when it
+       outlasts a delay, and its fall releases at once. trim_load counts on
+       two consecutive edges. Each copy is a module kept through synthesis.
+       The delay exists only in simulation until the flow builds it from kit
+       delay cells, which stands on the pending list.
+     - controller testbench in ``make test`` (each flip-flop of each copy
+       flipped and forced after the search, pd_req pulses of 0.3 to 5 ns,
+       trim_load pulses across an edge), and a Yosys synthesis in ``make
+       test`` that must keep exactly 54 flip-flops.
+   * - V3
+     - medium
+     - The sample after the strike was 0 V, whose hold error is near zero by
+       construction.
+     - The strike bench alternates +0.5 and -0.5 V, so the sample after the
+       struck +0.5 V sample is a -0.5 V step from the shorted outputs. Both
+       definitions are kept.
+     - strike, strike_loops
+   * - V4
+     - medium
+     - Only the offset rows saw mismatch, and the cross-coupled pair could
+       cancel all of the folding-node conductance.
+     - A block bench reads the OTA's DC gain at both swing ends with its sign,
+       so a latch reads as a negative gain. In 30 seeded runs no sample
+       latched, but the gain falls from 73.5 dB nominal to 59.8 dB at
+       ff_hot, because the folding sources sit near saturation and mismatch
+       weakens the cancellation. Three attempts are recorded in the failure
+       notes; the row stands pending with its best figure.
+     - ota_gain (nominal, 72 dB), ota_gain_mismatch (10 seeds at each corner,
+       62 dB, pending)
+   * - V5
+     - medium
+     - The hold and strike benches took 11 to 14 minutes per corner and the
+       layout and faults would push CI past 30 minutes.
+     - The hold bench warms up 4 and 8 cycles in place of 8 and 16, the
+       strike bench runs 7 cycles, the strikes on the loop nets run one net
+       per run in parallel, and the three configurations run side by side.
+     - CPU time of the whole run in the README
+   * - V6
+     - medium
+     - At every step a folding node fell from 1.55 V to 0.15 V and took 40 to
+       60 ns to recover.
+     - A standard PMOS diode from vdd on each folding node, off near 1.5 V,
+       catches it. The lowest folding node is now 0.30 V at ss_cold and
+       0.60 V at ff_hot.
+     - hold prints fold_low_v
+   * - V7
+     - low
+     - The search leaves 0 to 1 LSB, a bias of half an LSB.
+     - Not changed. Centring needs a half-unit current in the DAC or a last
+       half step in the search, and the trimmed offsets stay within 1.3 mV of
+       the 4 mV limit's centre.
+     - offset
+   * - V8
+     - medium
+     - The start-up bench loaded the bias with 0.1 to 1 pF of ideal
+       capacitance, lighter than the IP.
+     - The bench loads the bias with the OTA, trim DAC, CMFB and preamp on a
+       second supply and takes the later settling of the two supplies. That
+       gave 1.58 us at ss_cold, so the vcasn and vcasp generators now run at
+       three times the current, and start-up is 1.03 us. The controller's
+       wait of at least 1.6 us covers it by half again.
+     - startup

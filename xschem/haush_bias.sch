@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 380 -50 0 1 {name=l77 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 340 -80 0 0 {name=l78 sig_type=std_logic lab=pd_b}
 C {devices/lab_pin.sym} 380 -80 0 1 {name=l79 sig_type=std_logic lab=vdd}
 T {NMOS cascode gate} 560 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -500 0 0 {name=MPCN L=1 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -500 0 0 {name=MPCN L=1 W=9 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -530 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 -470 0 1 {name=l81 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 600 -500 0 0 {name=l82 sig_type=std_logic lab=pgate}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 640 -390 0 1 {name=l84 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 640 -330 0 1 {name=l85 sig_type=std_logic lab=cnsrc}
 C {devices/lab_pin.sym} 600 -360 0 0 {name=l86 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 640 -360 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 640 -240 0 0 {name=RCN W=0.69 L=29.33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 -240 0 0 {name=RCN W=0.69 L=88 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l88 sig_type=std_logic lab=cnsrc}
 C {devices/lab_pin.sym} 640 -210 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -240 0 0 {name=l90 sig_type=std_logic lab=vss}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 640 -70 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 -100 0 0 {name=l93 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 640 -100 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {PMOS cascode gate} 820 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -500 0 0 {name=RCP W=0.69 L=41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -500 0 0 {name=RCP W=0.69 L=141 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} 900 -530 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l96 sig_type=std_logic lab=cpsrc}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l97 sig_type=std_logic lab=vss}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 900 -390 0 1 {name=l98 sig_type=std_logic lab=cpsrc}
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l99 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 860 -360 0 0 {name=l100 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 900 -360 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -220 0 0 {name=MNCP L=1 W=7.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -220 0 0 {name=MNCP L=1 W=7.2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -250 0 1 {name=l102 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 900 -190 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 -220 0 0 {name=l104 sig_type=std_logic lab=ngate}

@@ -12,11 +12,36 @@ come from schematic simulations in ngspice.
   foldn now cancels about 70% of that conductance.
 - With the real bias the cross pair over-cancelled at tt and ss_cold. Its tail
   went from 7 uA to 4 uA.
+- The folding nodes fell from about 1.55 V to 0.15 V at every step and took
+  40 to 60 ns to come back. Diode clamps from vdd now catch them. The first
+  clamps were LVT PMOS, which leaked enough at ff_hot to take the gain at the
+  swing ends from 73.5 to 64 dB. Standard PMOS diodes 2/0.35 leave the gain
+  alone and hold the folding nodes above 0.30 V at ss_cold.
+- Under mismatch the gain at the swing ends fell to 59.8 dB at ff_hot (10
+  seeds), against 73.5 dB nominal. The folding sources sit about 60 mV above
+  their saturation voltage at ff_hot, a 15 mV sigma of the folding-node level
+  (from the bias mirrors) moves them toward triode, and any mismatch of the
+  cross-coupled pair weakens its cancellation. Three attempts are recorded
+  under the OTA gain row below; none is kept.
 - The hold loop had 59 degrees at tt. The tail was cut from 150 to 112 uA, which
   brought the crossover from 116 MHz down to 98 MHz.
 - The folding sources gave about 10% less current than their diode replica, and
   the common-mode loop hit its rail at ss_cold. The pbias replica is now
   cascoded on vcasp so it sees the same drain voltage.
+
+### OTA gain under mismatch, three attempts
+
+Each attempt was judged on the OTA gain bench with 10 seeds at each corner and
+on the stability bench at ss_cold (schematic).
+
+| attempt | change | worst gain under mismatch | cost |
+|---|---|---|---|
+| 1 | cross-coupled pair 4/2 in place of 1/1 | 60.7 dB | 3 degrees of differential margin at ss_cold, from its gate capacitance on the folding nodes |
+| 2 | folding sources 183/1 in place of 122/1, bias replicas scaled | 62.4 to 63.6 dB | differential margin 49 to 52 degrees at ss_cold; a 0.8 pF compensation brought it to 63.7 degrees but the hold error at ss_cold rose to 0.37 mV |
+| 3 | folding sources 152.5/1 with 0.7 pF compensation | 61.4 dB | nominal gain at the swing ends fell to 68.9 to 71.9 dB |
+
+The design keeps the first-cut sizes. The row stands on the pending list with
+its best figure.
 
 ## Trim DAC
 
@@ -29,6 +54,20 @@ come from schematic simulations in ngspice.
   its pull-down 4/0.5. A 0.42/20 device has no valid model at ss.
 - A slow drift of the bias current in transient was an artefact of trapezoidal
   integration. The start-up and hold benches use gear integration.
+
+- With its real loads (the OTA, trim DAC, CMFB and preamp) the bias took
+  1.58 us to start at ss_cold, against 0.20 us with the estimated loads.
+  vcasp starts at the supply after power-down, and only 2.4 uA pulled its
+  2.5 pF down. The vcasn and vcasp generators now run at three times the
+  current, with the diodes three times as wide in the same fingers and the
+  resistors a third as long. RCP is 41 um, not 47, because the resistor heads
+  do not scale. Start-up is now 1.03 us at ss_cold.
+- cmref from its own mirror missed the balance point of cmc by +11 mV at
+  ss_cold and -11 mV at ff_hot. It now comes from a half-scale replica of one
+  output branch (folding source, its share of the tail, of the trim DAC and of
+  the cross-pair tail, both cascodes and one OTA sink), which lands within
+  1 mV of the balance at every corner. The first replica had no cross-pair
+  share and sat 3 to 6 mV high.
 
 ## Sample-and-hold core
 
@@ -43,13 +82,26 @@ come from schematic simulations in ngspice.
   near 0.6 V, turn that drift into a differential error. 2 pF of decoupling on
   each bias line and a CMFB control that drives the whole NMOS sink brought the
   error to 0.10 mV.
-- At ss_cold the whole-circuit error is 27.6 mV at full scale. The output
-  common mode sits 25 mV below vcmo because cmref does not follow the balance
-  point of the CMFB control, and the low output then reaches only 0.33 V. This
-  is not fixed yet.
-- At ss_cold the next stage's capacitor still ends 2.3 mV short at the end of
-  the hold, because its transmission gate barely conducts near 1.1 V. This is
-  not fixed yet; the next stage is asked to use bootstrapped series switches.
+- At ss_cold the whole-circuit error was 27.6 mV at full scale. The output
+  common mode sat 25 mV below vcmo because cmref did not follow the balance
+  point of the CMFB control, and the low output reached only 0.33 V. The
+  replica cmref fixed the common mode (see Bias).
+- At ss_cold the next stage's capacitor ended 2.3 mV short at the end of the
+  hold, because its transmission gate barely conducts near 1.1 V. The bench
+  load now stands for the first MDAC with a bootstrapped NMOS series switch,
+  and the hold error at ss_cold is 0.22 mV.
+- 0.5 pC on cmc pulled it to -0.6 V, the sinks turned off and the output
+  common mode climbed to 1.5 to 1.8 V for several cycles, because the
+  refresh capacitors give back only part of the lost charge each cycle. cmc
+  is now returned to cmref in every ph1, and an LVT clamp from vdd with its
+  gate on vcmo catches it near 0.4 V, so cmref has little charge to give back.
+- With the replica cmref the differential margin at ss_cold fell from 61 to
+  54 degrees. The stability bench left the boosted gate of each flip switch
+  floating at DC, where it settled near vdd, and with the output common mode
+  now 25 mV higher the flip switches barely conducted. The bench now holds
+  those gates at their end-of-hold overdrive from the transient, as it does
+  the top plates, and the margin is 67.7 degrees at ss_cold with the OTA and
+  CMFB extracted.
 
 ## Sampling path and drivers
 
@@ -83,3 +135,32 @@ come from schematic simulations in ngspice.
 - In the transistor benches the controller came up with unknown state when
   pd_req was high from time zero, because d_cosim delivered no edge to the
   asynchronous reset. The benches now raise pd_req from 0 V with the supply.
+- A generic Yosys synthesis kept 18 flip-flops of 46, because it merges cells
+  with identical inputs whatever the keep on their wires. Each copy now sits
+  in its own module marked keep_hierarchy, and `make test` counts 54.
+- read_slang flattens while reading unless it is given --keep-hierarchy, and
+  rejects the simulated pd_req delay, which now sits under `ifdef SYNTHESIS`.
+- With a 10 ns simulated pd_req delay, d_cosim stopped 3 of 10 offset runs with
+  a time reversal in Icarus, because the delay scheduled an event of its own.
+  The simulated delay is 0 in the transistor benches and 10 ns in the
+  controller testbench.
+
+## Layout
+
+- OTA: guard rings were drawn but not tied to the supply lines, so LVS saw the
+  substrate and wells floating. A via1 at every strip along each ring ties them.
+- OTA: dummies with their gate on vss and their strips on tail or foldp counted
+  as extra devices. Each dummy gate is now bridged to its own strip.
+- OTA: the inpb and inna labels sat past the ends of their gate lines. They are
+  now placed where every gate line runs.
+- OTA and CMFB: a MIM needs 1.34 um to unrelated met3 and 1.2 um from met3 to
+  its bottom plate (capm.11, capm.2b_a, m3.3cd). Plates and landings were
+  moved apart.
+- OTA: 0.42 um via pads on 0.4 um wires left 0.01 um steps. The pads are now
+  the wire width.
+- OTA: the first cut cost about 10 degrees of differential margin at ss_cold.
+  Sinks drawn as two 5 um fingers cost about 5 degrees, wiring about 2 and a
+  tail of 8 x 14 um about 1.5. Sinks and tail now keep the schematic's
+  fingers, and the layout costs 2 to 3 degrees.
+- CMFB: labels placed on via pads moved to the via layers. Each port track now
+  runs past its last via and is labelled on plain met2.
