@@ -12,8 +12,6 @@ HAUSH hold error, 0.5 V differential steps into the MDAC load
 * Each step is held for 95 ns and again for 285 ns, after 4 and after 8 warm-up
 * cycles. The figure stands only if doubling the warm-up moves it by less than 0.05 mV.
 * Values that outlive a run are kept with set, because let writes into the run's plot.
-let tgap = 2.5e-9
-let ttrack = 1
 save outp outn xloadp.near xloadn.near xsh.foldp xsh.foldn
 set fold_low = "10"
 foreach warm 4 8

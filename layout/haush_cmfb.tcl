@@ -13,7 +13,7 @@ set preset_n_w 2.0
 set preset_p_w 4.0
 set preset_cmc_w 0.5
 set reset_cmc_w 0.5
-set clamp_w 2.0
+set clamp_w 4.0
 
 set cell haush_cmfb
 set out_dir build/layout

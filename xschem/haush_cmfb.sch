@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1420 -90 0 1 {name=l901 sig_type=std_logic lab=cmref}
 C {devices/lab_pin.sym} 1380 -120 0 0 {name=l902 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 1420 -120 0 1 {name=l903 sig_type=std_logic lab=vss}
 T {clamp: off near 0.65 V, catches electrons below about 0.4 V} 1300 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 120 0 0 {name=MCLP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 120 0 0 {name=MCLP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 90 0 1 {name=l904 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l905 sig_type=std_logic lab=cmc}
 C {devices/lab_pin.sym} 1380 120 0 0 {name=l906 sig_type=std_logic lab=vcmo}

@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures
-come from schematic simulations in ngspice.
+come from ngspice runs on the schematic leaves, with the OTA and CMFB
+extracted in the entries that say so.
 
 ## OTA
 
@@ -18,30 +19,35 @@ come from schematic simulations in ngspice.
   swing ends from 73.5 to 64 dB. Standard PMOS diodes 2/0.35 leave the gain
   alone and hold the folding nodes above 0.30 V at ss_cold.
 - Under mismatch the gain at the swing ends fell to 59.8 dB at ff_hot (10
-  seeds), against 73.5 dB nominal. The folding sources sit about 60 mV above
-  their saturation voltage at ff_hot, a 15 mV sigma of the folding-node level
-  (from the bias mirrors) moves them toward triode, and any mismatch of the
-  cross-coupled pair weakens its cancellation. Three attempts are recorded
-  under the OTA gain row below; none is kept.
-- The hold loop had 59 degrees at tt. The tail was cut from 150 to 112 uA, which
-  brought the crossover from 116 MHz down to 98 MHz.
-- The folding sources gave about 10% less current than their diode replica, and
-  the common-mode loop hit its rail at ss_cold. The pbias replica is now
-  cascoded on vcasp so it sees the same drain voltage.
-
-### OTA gain under mismatch, three attempts
-
-Each attempt was judged on the OTA gain bench with 10 seeds at each corner and
-on the stability bench at ss_cold (schematic).
+  seeds), against 73.5 dB nominal. The folding sources sit only about 60 mV
+  above their saturation voltage at ff_hot, a 15 mV sigma of the folding-node
+  level (from the bias mirrors) moves them toward triode, and any mismatch of
+  the cross-coupled pair weakens its cancellation. The attempts below were
+  judged on the OTA gain bench with 10 seeds at each corner and on the
+  stability bench at ss_cold. The fourth is kept: the worst gain under
+  mismatch is now 64.9 dB and the nominal gain 72.7 dB at ff_hot.
 
 | attempt | change | worst gain under mismatch | cost |
 |---|---|---|---|
 | 1 | cross-coupled pair 4/2 in place of 1/1 | 60.7 dB | 3 degrees of differential margin at ss_cold, from its gate capacitance on the folding nodes |
 | 2 | folding sources 183/1 in place of 122/1, bias replicas scaled | 62.4 to 63.6 dB | differential margin 49 to 52 degrees at ss_cold; a 0.8 pF compensation brought it to 63.7 degrees but the hold error at ss_cold rose to 0.37 mV |
 | 3 | folding sources 152.5/1 with 0.7 pF compensation | 61.4 dB | nominal gain at the swing ends fell to 68.9 to 71.9 dB |
+| 4 | vcasp and vcasn generators at three times the current built as three copies of the first-cut resistors and diodes, which lowers the folding nodes by 10 to 18 mV | 64.9 dB | none seen |
 
-The design keeps the first-cut sizes. The row stands on the pending list with
-its best figure.
+- At ss_cold the whole-circuit error is 4.5 to 5.1 mV against 1.95 mV, all of
+  it at the -1 V and +1 V samples of the staircase. A full-scale step drives
+  one folding node down to its clamp for about 50 ns, and meanwhile the
+  falling output is pulled down only by its sink, 12.5 uA at ss_cold, so the
+  step ends about 4.7 mV short after 90 ns. The hold row's 0.5 V step settles
+  (0.22 mV). The attempts below were run on the top bench at ss_cold and none
+  is kept, so the row stands pending.
+
+| attempt | change | error at ss_cold | cost |
+|---|---|---|---|
+| 1 | NMOS follower clamps on the folding nodes, gate at vdd, in place of the PMOS diodes | 4.9 mV | none better |
+| 2 | folding sources 152.5/1, which raises the branch current 2.5 times at ss_cold | not run | the gain at the swing ends fell to 52.6 to 58.0 dB, because the cascodes' higher Vsg lifts the folding nodes and pushes the sources into triode |
+| 3 | slew boost: a PMOS on each folding node that turns on when the node collapses, mirrored into the sink of its own side, at 1:2 and at 1:8 | 3.9 and 2.8 mV | six more devices in the drawn OTA |
+| 4 | compensation 0.5 pF and 0.75 pF in place of 1 pF | 2.8 and 3.4 mV | differential margin 56 and 63.7 degrees at ss_cold on the schematic |
 
 ## Trim DAC
 
@@ -59,9 +65,10 @@ its best figure.
   1.58 us to start at ss_cold, against 0.20 us with the estimated loads.
   vcasp starts at the supply after power-down, and only 2.4 uA pulled its
   2.5 pF down. The vcasn and vcasp generators now run at three times the
-  current, with the diodes three times as wide in the same fingers and the
-  resistors a third as long. RCP is 41 um, not 47, because the resistor heads
-  do not scale. Start-up is now 1.03 us at ss_cold.
+  current, with the diodes three times as wide in the same fingers and each
+  resistor three copies of the first cut in parallel. A single resistor a
+  third as long missed, because the resistor heads do not scale and the
+  folding nodes moved by up to 15 mV. Start-up is now 1.03 us at ss_cold.
 - cmref from its own mirror missed the balance point of cmc by +11 mV at
   ss_cold and -11 mV at ff_hot. It now comes from a half-scale replica of one
   output branch (folding source, its share of the tail, of the trim DAC and of
