@@ -218,12 +218,13 @@ says so and gives the reason.
        at tt and 127 mV at ss_cold.
      - cmc is returned to cmref in every ph1, so a struck charge is gone by
        the next hold, and an LVT clamp from vdd with its gate on vcmo catches
-       cmc near 0.4 V, so cmref has little charge to give back. Resetting cmc
+       cmc near 0.4 V (4 um wide), so cmref has little charge to give back. Resetting cmc
        to cmref opens the loop on cmref, so cmref comes from the replica of
        D5.
      - strike_loops: 0.5 pC on each of cmc, cmref, nbias, pbias, vcasn and
-       vcasp at every corner, judged as the strike row; output_common_mode
-       prints the end-of-hold output common mode at ss_cold over 10 seeds.
+       vcasp at every corner, judged as the strike row (worst 0.82 mV, on cmc
+       at ss_cold); output_common_mode prints the end-of-hold output common
+       mode at ss_cold over 10 seeds (0.837 to 0.866 V).
    * - V2
      - high
      - One upset of the trim_load synchroniser after calibration reloads
@@ -254,12 +255,14 @@ says so and gives the reason.
        cancel all of the folding-node conductance.
      - A block bench reads the OTA's DC gain at both swing ends with its sign,
        so a latch reads as a negative gain. In 30 seeded runs no sample
-       latched, but the gain falls from 73.5 dB nominal to 59.8 dB at
-       ff_hot, because the folding sources sit near saturation and mismatch
-       weakens the cancellation. Three attempts are recorded in the failure
-       notes; the row stands pending with its best figure.
-     - ota_gain (nominal, 72 dB), ota_gain_mismatch (10 seeds at each corner,
-       62 dB, pending)
+       latched, but the gain first fell from 73.5 dB nominal to 59.8 dB at
+       ff_hot, because the folding sources sat near saturation and mismatch
+       weakened the cancellation. Lower folding nodes (the vcasp generator of
+       V8 built from three copies of its first-cut parts) brought the worst
+       sample to 64.9 dB. The attempts are in the failure notes.
+     - ota_gain (nominal, at least 72 dB), ota_gain_mismatch (10 seeds at
+       each corner, at least 62 dB, which keeps the static gain error at full
+       scale within half of the whole-circuit row)
    * - V5
      - medium
      - The hold and strike benches took 11 to 14 minutes per corner and the
@@ -267,14 +270,18 @@ says so and gives the reason.
      - The hold bench warms up 4 and 8 cycles in place of 8 and 16, the
        strike bench runs 7 cycles, the strikes on the loop nets run one net
        per run in parallel, and the three configurations run side by side.
+       The whole run with everything added here took 33.5 minutes on eight
+       cores (253 CPU minutes), still above the 30 minutes CI aims at, and
+       stands on the pending list.
      - CPU time of the whole run in the README
    * - V6
      - medium
      - At every step a folding node fell from 1.55 V to 0.15 V and took 40 to
        60 ns to recover.
      - A standard PMOS diode from vdd on each folding node, off near 1.5 V,
-       catches it. The lowest folding node is now 0.30 V at ss_cold and
-       0.60 V at ff_hot.
+       catches it. The lowest folding node is now 0.32 V at ss_cold and
+       0.63 V at ff_hot. The full-scale steps of the top bench still drive a
+       folding node to its clamp, see X1.
      - hold prints fold_low_v
    * - V7
      - low
@@ -290,6 +297,33 @@ says so and gives the reason.
      - The bench loads the bias with the OTA, trim DAC, CMFB and preamp on a
        second supply and takes the later settling of the two supplies. That
        gave 1.58 us at ss_cold, so the vcasn and vcasp generators now run at
-       three times the current, and start-up is 1.03 us. The controller's
-       wait of at least 1.6 us covers it by half again.
+       three times the current, and start-up is 1.10 us at ss_cold. The
+       controller starts its search 1.75 us after pd_req falls, which covers
+       it by half again.
      - startup
+   * - X1
+     - high
+     - At fs, 1.71 V and 0 C the whole-circuit error is 1.99 mV against
+       1.95 mV, and at ss_cold 4.5 to 5.1 mV. A full-scale step slews the
+       falling output with its sink alone (12.5 uA at ss_cold), and its
+       folding node recovers from collapse for about 40 ns, so the -1 V and
+       +1 V samples end short.
+     - Not fixed. A slew boost and a smaller compensation together reached
+       2.26 mV at ss_cold on the schematic. The failure notes list the
+       attempts. Both cases stand on the pending list.
+     - top at ss_cold; fs, 1.71 V, 0 C run once outside CI
+   * - X2
+     - medium
+     - At 1.71 V and 85 C the OTA gain at the swing ends falls to 57.9 dB
+       (ff) and 64.2 dB (ss), below the 72 dB of its own row, because the
+       PMOS cascodes run out of headroom at 1.35 V.
+     - Not fixed; the whole-circuit error there stays at 0.61 and 0.86 mV.
+       Listed on the pending list.
+     - ota and top, run once outside CI
+   * - X3
+     - low
+     - The other crossings (ss at 85 C; ff at 0 C; ss with low and ff with high
+       resistors and capacitors; sf at both ends) met every row of the ota,
+       startup, stability and top benches that was run there.
+     - None needed.
+     - ota, startup, stability and top, run once outside CI

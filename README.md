@@ -12,13 +12,17 @@ share one tail. Charge from a strike on one floating node drives that sister's
 NMOS gate down and cuts it off, while the other sister keeps the loop closed,
 so the next track restores the struck node. Every switch that touches a
 floating node is NMOS, so collected electrons always push a gate towards
-cut-off.
+cut-off. The common-mode loop is hardened too: its control node cmc is returned
+to cmref in every track phase and clamped near 0.4 V, so a strike there is gone
+by the next hold.
 
 The chip is powered only during beam spills, so HAUSH wakes and trims its own
 offset every time it leaves power-down. A SystemVerilog controller presets the
 common-mode loop while the bias settles, then runs a five-bit binary search on
 a current trim DAC in the OTA's folding nodes, using a preamp and StrongARM
-latch that are powered only during calibration.
+latch that are powered only during calibration. Every flip-flop of the
+controller is kept in three voted copies, and short pulses on pd_req and
+trim_load are ignored.
 
 ## Block diagram
 
@@ -38,15 +42,15 @@ latch that are powered only during calibration.
                                  +---------+-+ +-+--------+
                                  | haush_cmfb | | haush_trim|
                                  +------------+ +-----------+
-                 haush_bias (beta multiplier, start-up, power-down) biases every block
+                 haush_bias (beta multiplier, replica cmref, start-up, power-down) biases every block
 ```
 
 | cell | contents |
 |---|---|
 | haush_path | one sister path: bootstrapped NMOS input switch, 0.5 pF MIM sampling capacitor, NMOS top-plate switch to vcmi, bootstrapped NMOS flip switch to the output |
-| haush_ota | folded cascode with doubled LVT input pairs on one tail, a small cross-coupled pair on the folding nodes, 1 pF across the outputs |
-| haush_cmfb | switched-capacitor common-mode feedback, output short in every ph1, preset |
-| haush_bias | beta multiplier with start-up and power-down |
+| haush_ota | folded cascode with doubled LVT input pairs on one tail, a small cross-coupled pair on the folding nodes, diode clamps that catch a collapsing folding node, 1 pF across the outputs |
+| haush_cmfb | switched-capacitor CMFB, output short in every ph1, cmc returned to cmref in every ph1 and clamped near 0.4 V, preset |
+| haush_bias | beta multiplier with start-up and power-down; cmref from a half-scale replica of one OTA output branch |
 | haush_trim | 5-bit steered current DAC into the folding nodes, levels at (code - 15.5) LSB |
 | haush_preamp | resistively loaded NMOS pair, enabled during calibration |
 | haush_latch | StrongARM latch with an SR output stage |
@@ -55,51 +59,110 @@ latch that are powered only during calibration.
 
 Leaf cells are xschem schematics in `xschem/`. `spice/haush_sh.spice` joins the
 four paths, the OTA, the CMFB and the trim DAC, and `spice/haush.spice` is the
-top of the IP. Estimated wire loads are in `spice/wires/`, one file per leaf.
+top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
+`layout/`, and every bench simulates them as sign-off extracts them
+(capacitance only). The other leaves carry estimated wire loads from
+`spice/wires/`.
+
+| view | state |
+|---|---|
+| schematic | every leaf, xschem |
+| SPICE | haush_sh and haush, hand-written |
+| layout | haush_ota (148 x 104 um) and haush_cmfb (33 x 31 um), Magic Tcl; zero DRC errors in KLayout's deck and Magic's full rules, LVS match; the other leaves are not drawn |
+| extracted | haush_ota and haush_cmfb, in every bench of every configuration |
+| model | not built |
+| logic | haush_ctrl in SystemVerilog with its testbench and a flip-flop count after synthesis; no OpenROAD flow yet |
+
+![OTA layout](doc/haush_ota_layout.png)
+![CMFB layout](doc/haush_cmfb_layout.png)
 
 ## Results
 
-Every figure below comes from one whole sign-off run of 2026-12-19
-(`signoff run signoff/haush.toml`) on the schematic netlists of the leaf cells,
-with estimated wire loads and no layout extracted yet. Offset rows give the
-range over ten fixed-seed mismatch samples at each corner. The noise row runs at
-85 C at every corner.
+Every figure below comes from one clean-clone run of `.ci/run` on commit
+d16da85 (2026-12-20), which ran the whole sign-off of the three
+configurations. The OTA and the CMFB are simulated as extracted from their
+layouts (capacitance only), and the other leaves as schematics with estimated
+wire loads. Offset rows give the range over ten fixed-seed mismatch samples at
+each corner. The noise row runs at 85 C at every corner. Rows marked own are
+the project's own, beyond the specification.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| hold error | 0.5 mV | 0.10 mV | no figure (see below) | 0.018 mV | hold |
-| next-sample error after a 0.5 pC strike | 1 mV | 0.0006 mV | 0.0005 mV | 0.0002 mV | strike |
-| struck-sample error (printed) | none | 44 mV | 38 mV | 53 mV | strike |
-| offset after calibration | within 4 mV | -0.03 to 1.24 mV | -0.06 to 0.97 mV | 0.05 to 1.15 mV | offset |
-| offset at mid-code (printed) | none | -4.6 to 2.6 mV | -4.5 to 2.5 mV | -4.8 to 2.6 mV | offset |
-| whole-circuit error over a full-scale staircase | 1.95 mV | 0.22 mV | 27.6 mV | 0.41 mV | top |
+| hold error | 0.5 mV | 0.006 mV | 0.21 mV | 0.010 mV | hold |
+| next-sample error after 0.5 pC on a top or bottom plate | 1 mV | 0.007 mV | 0.20 mV | 0.011 mV | strike |
+| next-sample error after 0.5 pC on cmc, cmref, nbias, pbias, vcasn or vcasp (own) | 1 mV | 0.052 mV | 0.82 mV | 0.039 mV | strike_loops |
+| struck-sample error (printed) | none | 47 mV | 41 mV | 56 mV | strike |
+| offset after calibration | within 4 mV | 0.15 to 1.11 mV | -0.04 to 1.02 mV | 0.38 to 1.38 mV | offset |
+| offset at mid-code (printed) | none | -2.7 to 2.7 mV | -2.7 to 2.8 mV | -2.8 to 2.7 mV | offset |
+| offset with clk 30 ns early or late, two seeds (own) | within 4 mV | | 0.50 to 0.82 mV | | offset |
+| output common mode at the end of hold, vcmo 0.85 V (printed) | none | | 0.837 to 0.866 V | | offset |
+| whole-circuit error over a full-scale staircase | 1.95 mV | 0.47 mV | 4.70 mV (pending) | 0.50 mV | top |
 | wake-up from power-down release | 4 us | 2.90 us | 2.90 us | 2.90 us | top |
-| input-referred noise at 85 C (estimate) | 250 uV rms | 156 uV | 158 uV | 160 uV | noise |
-| supply power at 5 MS/s | 2.5 mW | 0.43 mW | | | power |
+| input-referred noise at 85 C (estimate) | 250 uV rms | 151 uV | 148 uV | 157 uV | noise |
+| supply power at 5 MS/s | 2.5 mW | 0.54 mW | | | power |
 | power-down current | 10 uA | 0.016 uA | 0.003 uA | 3.1 uA | standby |
-| differential phase margin | 60 deg | 69.2 deg | 61.0 deg | 69.7 deg | stability |
-| common-mode phase margin | 45 deg | 66.8 deg | 72.2 deg | 65.3 deg | stability |
-| bias start-up | 2 us | 0.20 us | 0.07 us | 0.07 us | startup |
+| differential phase margin | 60 deg | 68.4 deg | 67.1 deg | 69.1 deg | stability |
+| common-mode phase margin | 45 deg | 65.5 deg | 69.3 deg | 64.6 deg | stability |
+| bias start-up with its real loads | 2 us | 0.81 us | 1.10 us | 0.56 us | startup |
+| OTA gain at the swing ends, 0.35 and 1.35 V (own) | 72 dB | 75.1 dB | 73.3 dB | 72.7 dB | ota |
+| OTA gain at the swing ends, ten seeds (own) | 62 dB | 66.4 dB worst | 65.6 dB worst | 64.9 dB worst | ota |
 
-Two rows are still missed at ss_cold, and both stand in `signoff/pending`.
-The whole-circuit error reaches 27.6 mV there because the output common mode
-sits about 25 mV below vcmo, so at full scale the low output reaches only
-0.33 V and the output stage runs out of headroom. The hold bench gives no
-figure at ss_cold: the next stage's transmission gate barely conducts near
-1.1 V, its capacitor ends 2.3 mV short of its long-hold value, and doubling the
-warm-up moves the result by more than 0.05 mV. The model, logic and flow rows,
-the layout and the planted faults are not built yet.
+The analog configurations judge the loops with one drawn cell extracted and
+the other drawn cell beside it, extracted as well: the differential margin
+with haush_ota.toml and the common-mode margin with haush_cmfb.toml, both in
+the same run, give the same figures as the table. Both cells have zero DRC
+errors and an LVS match, and each planted fault (a refresh switch of the CMFB
+drawn on the wrong phase, and a bias resistor drawn a decade short) was caught.
+
+The benches also print figures that no row judges. The lowest folding node in
+the hold bench is 0.45, 0.32 and 0.63 V at tt, ss_cold and ff_hot. The worst
+terminal voltage of a path's switches is 1.79, 1.73 and 1.83 V in the top
+bench, and 1.91, 1.86 and 1.98 V in the strike bench, where a bottom-plate
+strike drives the off input switch. The tail falls to about 20 mV while a
+sister is struck.
+
+The whole-circuit error at ss_cold is on the pending list. A full-scale step
+slews the falling output with its sink alone, 12.5 uA at ss_cold, and its
+folding node recovers from collapse for about 40 ns, so the samples at -1 and
++1 V end about 4.7 mV short. The 0.5 V step of the hold row settles. Five
+attempts are in `doc/failures.md`, the best reaching 2.26 mV on the schematic.
+The same limit gives 1.99 mV at fs, 1.71 V and 0 C, one of the crossed corners
+below. The model, logic and flow rows are not built yet.
+
+### Crossed corners
+
+The ota, startup, stability and top benches were run once outside CI, on the
+design of commit cf248c2 (the CMFB clamp was 2 um then), at nine crossings of
+the specification's ranges.
+
+| crossing | process | supply | temperature | R and C | OTA gain at the ends | start-up | DM / CM margin | whole-circuit error |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | 1.71 V | 85 C | high | 64.2 dB | 0.87 us | 70.7 / 67.9 deg | 0.86 mV |
+| ss_cold_rclow | ss | 1.71 V | 0 C | low | 70.3 dB | 0.73 us | 63.5 / 70.3 deg | 0.65 mV |
+| ff_cold | ff | 1.89 V | 0 C | low | 83.2 dB | 0.66 us | 66.4 / 64.0 deg | 0.22 mV |
+| ff_hot_low | ff | 1.71 V | 85 C | low | 57.9 dB | 0.57 us | 68.3 / 65.1 deg | 0.61 mV |
+| ff_hot_rchigh | ff | 1.89 V | 85 C | high | 83.6 dB | 0.85 us | 72.5 / 64.9 deg | 0.37 mV |
+| sf_cold_low | sf | 1.71 V | 0 C | typical | 72.6 dB | 0.93 us | 67.8 / 64.7 deg | 0.25 mV |
+| sf_hot_high | sf | 1.89 V | 85 C | typical | 76.8 dB | 0.72 us | 70.9 / 64.3 deg | 0.30 mV |
+| fs_cold_low | fs | 1.71 V | 0 C | typical | 77.2 dB | 0.84 us | 64.9 / 68.9 deg | 1.99 mV |
+| fs_hot_high | fs | 1.89 V | 85 C | typical | 83.5 dB | 0.65 us | 69.7 / 66.2 deg | 0.31 mV |
+
+Two cases miss and stand on the pending list: the whole-circuit error at fs,
+1.71 V and 0 C, and the OTA gain below its 72 dB row at 1.71 V (85 C, and ss
+with low R and C at 0 C), where the PMOS cascodes run out of headroom at
+1.35 V.
 
 ## Using it
 
 The IP expects the bench or the chip to supply three non-overlapping phases
 at 5 MS/s: ph1 tracks for 95 ns, ph1e falls 3 ns before ph1 (bottom-plate
 sampling) and ph2 holds for 95 ns, with 5 ns between them. clk rises in the
-middle of ph1, so the controller reads the latch that fired when ph2 fell.
-vcmi is 0.8 V and vcmo 0.85 V. While cal is high the next stage must keep its
-series switch open and park its sampling capacitors at vcmo. The next stage
-should use bootstrapped series switches, because a plain transmission gate
-barely conducts near 1.1 V at ss_cold.
+middle of ph1, within 30 ns either way, so the controller reads the latch that
+fired when ph2 fell. vcmi is 0.8 V and vcmo 0.85 V. While cal is high the next
+stage must keep its series switch open and park its sampling capacitors at
+vcmo. The next stage must use bootstrapped series switches, because a plain
+transmission gate barely conducts near 1.1 V at ss_cold. The benches load each
+output with such a switch and 1 pF of MIM.
 
 | port | direction | meaning |
 |---|---|---|
@@ -108,27 +171,37 @@ barely conducts near 1.1 V at ss_cold.
 | vcmi, vcmo | in | OTA input and output common-mode references |
 | ph1, ph1e, ph2 | in | track, early track end, hold |
 | clk | in | controller clock, rising in the middle of ph1 |
-| pd_req | in | power-down request, asynchronous |
-| trim_load, trim_in[4:0] | in | load a trim code in place of the search; falling trim_load starts a new search |
+| pd_req | in | power-down request, asynchronous; pulses shorter than the controller's filter delay are ignored |
+| trim_load, trim_in[4:0] | in | load a trim code in place of the search when seen on two clock edges; falling trim_load starts a new search |
 | ready | out | trim done, samples valid |
 | cal | out | calibration running |
 
 ## Building and testing
 
 The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Icarus
-Verilog and `signoff`, the project's sign-off command. `signoff` is required:
-only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything still failing is on the list in `signoff/pending`.
+Verilog, Yosys, Magic, Netgen, KLayout and `signoff`, the project's sign-off
+command. `signoff` is required: only a run whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still
+failing is on the list in `signoff/pending`.
 
-The main job runs the whole circuit from power-down release at the typical
-corner:
+The main job builds the netlists, the controller and the two layouts with
+their extraction, then runs the whole circuit from power-down release at the
+typical corner:
 
     make top
 
-The tests:
+The tests (the controller testbench, and a Yosys synthesis of the controller
+that must keep all three copies of every flip-flop):
 
     make test
 
-`make signoff` runs the whole sign-off, which CI runs through `.ci/run`. On
-eight cores the whole run of 2026-12-19 took 20 minutes and 147 CPU minutes;
-the top deck alone takes about 2 CPU minutes at ss_cold.
+`make signoff` runs the whole sign-off of the three configurations in
+`signoff/`: `haush.toml` (every row of the specification, kind models, with
+the OTA and CMFB extracted) and `haush_ota.toml` and `haush_cmfb.toml` (kind
+analog: DRC, LVS and the loop row of each drawn cell). CI runs them side by
+side through `.ci/run`.
+
+On eight cores the run of commit d16da85 took 33.5 minutes and 253 CPU
+minutes, above the 30 minutes CI aims at. The offset rows take 92 CPU minutes
+(34 whole-circuit transients of about 2.7 minutes), the strikes on the loop
+nets 65, and the hold and strike benches about 8 minutes each at ss_cold.

@@ -48,6 +48,7 @@ extracted in the entries that say so.
 | 2 | folding sources 152.5/1, which raises the branch current 2.5 times at ss_cold | not run | the gain at the swing ends fell to 52.6 to 58.0 dB, because the cascodes' higher Vsg lifts the folding nodes and pushes the sources into triode |
 | 3 | slew boost: a PMOS on each folding node that turns on when the node collapses, mirrored into the sink of its own side, at 1:2 and at 1:8 | 3.9 and 2.8 mV | six more devices in the drawn OTA |
 | 4 | compensation 0.5 pF and 0.75 pF in place of 1 pF | 2.8 and 3.4 mV | differential margin 56 and 63.7 degrees at ss_cold on the schematic |
+| 5 | the 1:8 slew boost with 0.75 pF of compensation | 2.26 mV | differential margin 63.2 degrees on the schematic, six more devices |
 
 ## Trim DAC
 
@@ -68,7 +69,7 @@ extracted in the entries that say so.
   current, with the diodes three times as wide in the same fingers and each
   resistor three copies of the first cut in parallel. A single resistor a
   third as long missed, because the resistor heads do not scale and the
-  folding nodes moved by up to 15 mV. Start-up is now 1.03 us at ss_cold.
+  folding nodes moved by up to 15 mV. Start-up is now 1.10 us at ss_cold.
 - cmref from its own mirror missed the balance point of cmc by +11 mV at
   ss_cold and -11 mV at ff_hot. It now comes from a half-scale replica of one
   output branch (folding source, its share of the tail, of the trim DAC and of
@@ -102,6 +103,8 @@ extracted in the entries that say so.
   refresh capacitors give back only part of the lost charge each cycle. cmc
   is now returned to cmref in every ph1, and an LVT clamp from vdd with its
   gate on vcmo catches it near 0.4 V, so cmref has little charge to give back.
+  With a 2 um clamp the next sample after a strike on cmc was still 0.94 mV
+  off at ss_cold, close to the 1 mV row. A 4 um clamp brought it to 0.82 mV.
 - With the replica cmref the differential margin at ss_cold fell from 61 to
   54 degrees. The stability bench left the boosted gate of each flip switch
   floating at DC, where it settled near vdd, and with the output common mode
