@@ -12,7 +12,8 @@ HAUSH strike recovery, 0.5 pC of electrons on a floating node
 * +0.5 V sample after the warm-up; the next sample is -0.5 V, a full step from
 * the shorted outputs. struck picks the node: 1 a top plate (sister gate), 2 a
 * bottom plate, 3 cmc, 4 cmref, 5 nbias, 6 pbias, 7 vcasn, 8 vcasp; 0 runs
-* the top plate and then the bottom plate and gives the worse.
+* the top plate and then the bottom plate and gives the worse, and two digits
+* (34) run both nodes after one unstruck run.
 .param alternate=1 warm=4 struck=0 qstrike=0
 .param tstrike={(warm+1)*tcyc+thold_start+20n}
 .param charge_time={195p}
@@ -56,8 +57,13 @@ let level = v(struck_level)
 if level[0] < 0.5
   set cases = ( 1 2 )
 else
-  let node = level[0]
-  set cases = "$&node"
+  let first = floor(level[0] / 10 + 0.01)
+  let second = level[0] - 10 * first
+  if first > 0
+    set cases = ( "$&first" "$&second" )
+  else
+    set cases = "$&second"
+  end
 end
 foreach node $cases
   alterparam struck=$node

@@ -118,7 +118,9 @@ The benches also print figures that no row judges. The lowest folding node in
 the hold bench is 0.45, 0.32 and 0.63 V at tt, ss_cold and ff_hot. The worst
 terminal voltage of a path's switches is 1.79, 1.73 and 1.83 V in the top
 bench, and 1.91, 1.86 and 1.98 V in the strike bench, where a bottom-plate
-strike drives the off input switch. The tail falls to about 20 mV while a
+strike drives the off input switch. At ss_cold the 1.73 V is the boosted gate
+of a flip switch against its source and drain at turn-on, 20 mV above the
+supply, and stands on the pending list. The tail falls to about 20 mV while a
 sister is struck.
 
 The whole-circuit error at ss_cold is on the pending list. A full-scale step
