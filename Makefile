@@ -10,7 +10,7 @@ CONFIGS := haush $(DRAWN)
 
 all: netlists rtl layouts extracted
 
-include $(DRAWN:%=layout/%.mk)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,14 @@ build/xschem/%.spice: xschem/%.sch
 
 layouts: $(DRAWN:%=build/layout/%.gds)
 
+# Magic exits 0 even when its script stops on an error, so the old GDS is
+# removed first and must reappear
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
+
 # Each analog configuration judges one drawn leaf with the other beside it as
 # extracted by sign-off, so both extractions must exist before any bench runs.
 extracted: $(DRAWN:%=build/extracted/%.spice)
@@ -32,6 +40,9 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	@test -s $@ || { echo "no $@"; exit 1; }
 
 pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 rtl: build/rtl/haush_ctrl.vvp
 

@@ -268,11 +268,11 @@ says so and gives the reason.
      - The hold and strike benches took 11 to 14 minutes per corner and the
        layout and faults would push CI past 30 minutes.
      - The hold bench warms up 4 and 8 cycles in place of 8 and 16, the
-       strike bench runs 7 cycles, the strikes on the loop nets run one net
-       per run in parallel, and the three configurations run side by side.
-       The whole run with everything added here took 33.5 minutes on eight
-       cores (253 CPU minutes), still above the 30 minutes CI aims at, and
-       stands on the pending list.
+       strike bench runs 7 cycles, the strikes on the loop nets run two nets
+       to a run in parallel, and the three configurations run side
+       by side. The whole run with everything added here took 31.4 minutes on
+       eight cores (227 CPU minutes), still above the 30 minutes CI aims at,
+       and stands on the pending list.
      - CPU time of the whole run in the README
    * - V6
      - medium

@@ -79,7 +79,7 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-d16da85 (2026-12-20), which ran the whole sign-off of the three
+b2cd9cf (2026-12-20), which ran the whole sign-off of the three
 configurations. The OTA and the CMFB are simulated as extracted from their
 layouts (capacitance only), and the other leaves as schematics with estimated
 wire loads. Offset rows give the range over ten fixed-seed mismatch samples at
@@ -203,7 +203,8 @@ the OTA and CMFB extracted) and `haush_ota.toml` and `haush_cmfb.toml` (kind
 analog: DRC, LVS and the loop row of each drawn cell). CI runs them side by
 side through `.ci/run`.
 
-On eight cores the run of commit d16da85 took 33.5 minutes and 253 CPU
-minutes, above the 30 minutes CI aims at. The offset rows take 92 CPU minutes
-(34 whole-circuit transients of about 2.7 minutes), the strikes on the loop
-nets 65, and the hold and strike benches about 8 minutes each at ss_cold.
+On eight cores the run of commit b2cd9cf took 31.4 minutes and 227 CPU
+minutes, above the 30 minutes CI aims at. The offset rows take about 92 CPU
+minutes (34 whole-circuit transients of about 2.7 minutes), the strikes on the
+loop nets about 40, and the hold and strike benches about 8 minutes each at
+ss_cold. The top deck alone takes about 3.3 CPU minutes at ss_cold.
