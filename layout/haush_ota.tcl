@@ -138,6 +138,15 @@ proc pad_top {kind finger_w y} {
     return [expr {[diff_top $kind $finger_w $y] + $pad_high($kind)}]
 }
 
+# strips for count fingers that alternate between two nets, starting and ending on even
+proc alternate {count even odd} {
+    set strips {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend strips [expr {$k % 2 ? $odd : $even}]
+    }
+    return $strips
+}
+
 # Finger array on one diffusion. stripes names the net of every source/drain strip and
 # gates the net of every finger. Each strip drops a via1 onto the met2 bus of its net
 # (heights in sd), and each gate rises in met1 to its bus (heights in buses). A dummy
@@ -230,13 +239,8 @@ set xtail_fw [expr {double($xtail_w) / $xtail_fingers}]
 # tail
 set ring1 0.37
 set y1 [origin_y n $tail_fw $ring1]
-set stripes {}
-set gates {}
-for {set k 0} {$k < $tail_fingers} {incr k} {
-    lappend stripes [expr {$k % 2 ? "tail" : "vss"}]
-    lappend gates nbias
-}
-lappend stripes vss
+set stripes [alternate $tail_fingers vss tail]
+set gates [lrepeat $tail_fingers nbias]
 set tail_bus [expr {[diff_top n $tail_fw $y1] - 1.5}]
 set tail_vss [expr {[diff_bottom n $tail_fw $y1] + 1.5}]
 set nbias_bus [expr {[pad_top n $tail_fw $y1] + 1.2}]
@@ -327,16 +331,9 @@ set y5c [origin_y n $ncas_fw $ring5]
 set ncas_src [expr {[diff_bottom n $ncas_fw $y5c] + 0.6}]
 set ncas_out [expr {[diff_top n $ncas_fw $y5c] - 0.6}]
 set vcasn_bus [expr {max($cmc_bus, [pad_top n $ncas_fw $y5c]) + 0.8}]
-set stripes_p {}
-set stripes_n {}
-set gates {}
-for {set k 0} {$k < $ncas_fingers} {incr k} {
-    lappend stripes_p [expr {$k % 2 ? "outp" : "srcp"}]
-    lappend stripes_n [expr {$k % 2 ? "outn" : "srcn"}]
-    lappend gates vcasn
-}
-lappend stripes_p [expr {$ncas_fingers % 2 ? "outp" : "srcp"}]
-lappend stripes_n [expr {$ncas_fingers % 2 ? "outn" : "srcn"}]
+set stripes_p [alternate $ncas_fingers srcp outp]
+set stripes_n [alternate $ncas_fingers srcn outn]
+set gates [lrepeat $ncas_fingers vcasn]
 fingers xmncp nfet_01v8 $ncas_fw $ncas_l -$x_cas $y5c $stripes_p $gates \
     [dict create srcp $ncas_src outp $ncas_out] [dict create vcasn $vcasn_bus]
 fingers xmncn nfet_01v8 $ncas_fw $ncas_l $x_cas $y5c $stripes_n $gates \
@@ -384,16 +381,9 @@ set y6c [origin_y p $pcas_fw $ring6]
 set pcas_fold [expr {[diff_bottom p $pcas_fw $y6c] + 3.8}]
 set pcas_out [expr {[diff_bottom p $pcas_fw $y6c] + 7.8}]
 set vcasp_bus [expr {max($source_foldn, [pad_top p $pcas_fw $y6c]) + 1.4}]
-set stripes_p {}
-set stripes_n {}
-set gates {}
-for {set k 0} {$k < $pcas_fingers} {incr k} {
-    lappend stripes_p [expr {$k % 2 ? "outp" : "foldp"}]
-    lappend stripes_n [expr {$k % 2 ? "outn" : "foldn"}]
-    lappend gates vcasp
-}
-lappend stripes_p [expr {$pcas_fingers % 2 ? "outp" : "foldp"}]
-lappend stripes_n [expr {$pcas_fingers % 2 ? "outn" : "foldn"}]
+set stripes_p [alternate $pcas_fingers foldp outp]
+set stripes_n [alternate $pcas_fingers foldn outn]
+set gates [lrepeat $pcas_fingers vcasp]
 fingers xmpcp pfet_01v8 $pcas_fw $pcas_l -$x_cas $y6c $stripes_p $gates \
     [dict create foldp $pcas_fold outp $pcas_out] [dict create vcasp $vcasp_bus]
 fingers xmpcn pfet_01v8 $pcas_fw $pcas_l $x_cas $y6c $stripes_n $gates \
