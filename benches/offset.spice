@@ -9,7 +9,7 @@ HAUSH offset with mismatch: after the wake-up search, then at mid-code
 .include ../spice/haush.spice
 vdd vdd 0 {vdd}
 vpd_req pd_req 0 pwl(0 0 1n {vdd} 300n {vdd} 300.3n 0)
-vtrim_load trim_load 0 pwl(0 0 4000n 0 4000.3n {vdd})
+vtrim_load trim_load 0 pwl(0 0 3800n 0 3800.3n {vdd})
 vtrim_in4 trim_in4 0 {vdd}
 vtrim_in3 trim_in3 0 0
 vtrim_in2 trim_in2 0 0
@@ -26,7 +26,7 @@ xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 
 .control
 save outp outn ready t4 t3 t2 t1 t0
-tran 0.5n 5.2u 0 2n
+tran 0.5n 5u 0 2n
 let vout = v(outp) - v(outn)
 
 * held zero-input output over two samples, input-referred at unity hold gain
@@ -39,8 +39,8 @@ let trimmed_mv = 500 * (trimmed + late)
 let common_mode = (v(outp) + v(outn)) / 2
 let out_cm_v = 0
 meas tran out_cm_v find common_mode at=3594.5n
-meas tran untrimmed find vout at=4994.5n
-meas tran late find vout at=5194.5n
+meas tran untrimmed find vout at=4794.5n
+meas tran late find vout at=4994.5n
 let untrimmed_mv = 500 * (untrimmed + late)
 
 * trim code after the search, read from the controller's outputs
@@ -52,6 +52,16 @@ foreach line t4 t3 t2 t1 t0
   let code = code + weight * (level gt 0.9)
   let weight = weight / 2
 end
-print code trimmed_mv untrimmed_mv out_cm_v
+
+* trim code during the untrimmed holds, which must be mid-code
+let loaded_code = 0
+let weight = 16
+foreach line t4 t3 t2 t1 t0
+  let level = 0
+  meas tran level find v($line) at=4.7u
+  let loaded_code = loaded_code + weight * (level gt 0.9)
+  let weight = weight / 2
+end
+print code loaded_code trimmed_mv untrimmed_mv out_cm_v
 .endc
 .end
