@@ -25,6 +25,12 @@ xloadp outp vcmo sample sample_b park vdd 0 mdac_load
 xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 
 .control
+* ngspice lowers the truncation tolerance trtol from 7 to 1 whenever an XSPICE
+* device is in the circuit, here the controller's bridges; xtrtol keeps the 7
+* of the analog-only benches. The settled offsets moved by under 20 uV at tt
+* and ff_hot, and a run took about a third less time. The top bench keeps 1,
+* because its full-scale held samples moved by up to 0.28 mV.
+set xtrtol=7
 save outp outn ready t4 t3 t2 t1 t0
 tran 0.5n 5u 0 2n
 let vout = v(outp) - v(outn)

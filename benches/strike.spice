@@ -14,7 +14,11 @@ HAUSH strike recovery, 0.5 pC of electrons on a floating node
 * bottom plate, 3 cmc, 4 cmref, 5 nbias, 6 pbias, 7 vcasn, 8 vcasp; 0 runs
 * the top plate and then the bottom plate and gives the worse, and two digits
 * (34) run both nodes after one unstruck run.
-.param alternate=1 warm=4 struck=0 qstrike=0
+* Two warm-up cycles: the preset ends 400 ns in, and the struck and unstruck
+* runs share the warm-up. At ss_cold, two and four warm-up cycles gave the same
+* figures within 2 uV for the plates and for cmc and cmref. warm stays even, so
+* that the struck sample is the +0.5 V one, and equal to the warm of .control.
+.param alternate=1 warm=2 struck=0 qstrike=0
 .param tstrike={(warm+1)*tcyc+thold_start+20n}
 .param charge_time={195p}
 vstruck struck_level 0 {struck}
@@ -31,7 +35,7 @@ istrike_8 vcasp 0 exp(0 {(struck==8)*qstrike/charge_time} {tstrike} 5p {tstrike}
 * runs: unstruck, then each struck node with normal holds and with holds three
 * times as long. Values that outlive a run are kept with set, because let writes
 * into the run's plot.
-let warm = 4
+let warm = 2
 save outp outn gpa bpa cmc vcmi vinp p1e struck_level xsh.xota.tail xsh.xpa.input_gate xsh.xpa.flip_gate
 set worst_struck = "0"
 set worst_next = "0"
