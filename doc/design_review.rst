@@ -35,7 +35,7 @@ says so and gives the reason.
      - The CMFB sense capacitors lose their charge in power-down, and two-sample
        benches start from an arbitrary charge.
      - The controller asserts preset through the bias wait. The hold and strike
-       benches preset for the first microsecond and run warm-up cycles, and the
+       benches preset for the first 400 ns and run warm-up cycles, and the
        hold bench gives no figure unless doubling the warm-up moves it by less
        than 0.05 mV. The top bench starts with every capacitor discharged.
      - hold, top
@@ -268,12 +268,14 @@ says so and gives the reason.
      - The hold and strike benches took 11 to 14 minutes per corner and the
        layout and faults would push CI past 30 minutes.
      - The hold bench warms up 4 and 8 cycles in place of 8 and 16, the
-       strike bench runs 7 cycles, the strikes on the loop nets run two nets
-       to a run in parallel, and the three configurations run side
-       by side. The whole run with everything added here took 31.4 minutes on
-       eight cores (227 CPU minutes), still above the 30 minutes CI aims at,
-       and stands on the pending list.
-     - CPU time of the whole run in the README
+       strike bench warms up 2 cycles, the strikes on the loop nets run two
+       nets to a run in parallel, the offset bench keeps ngspice's truncation
+       tolerance of 7 although the controller's bridges are XSPICE devices,
+       and the three configurations run side by side. A first whole run with
+       everything added here took 31.4 minutes, and a later one 38.9 minutes
+       on the same design; the clean-clone run of bf2a5a2 took 19.8 minutes
+       on eight cores (147 CPU minutes).
+     - CPU time of the whole run, printed by CI and given in the README
    * - V6
      - medium
      - At every step a folding node fell from 1.55 V to 0.15 V and took 40 to

@@ -79,7 +79,7 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-b2cd9cf (2026-12-20), which ran the whole sign-off of the three
+bf2a5a2 (2026-12-20), which ran the whole sign-off of the three
 configurations. The OTA and the CMFB are simulated as extracted from their
 layouts (capacitance only), and the other leaves as schematics with estimated
 wire loads. Offset rows give the range over ten fixed-seed mismatch samples at
@@ -90,11 +90,11 @@ the project's own, beyond the specification.
 |---|---|---|---|---|---|
 | hold error | 0.5 mV | 0.006 mV | 0.21 mV | 0.010 mV | hold |
 | next-sample error after 0.5 pC on a top or bottom plate | 1 mV | 0.007 mV | 0.20 mV | 0.011 mV | strike |
-| next-sample error after 0.5 pC on cmc, cmref, nbias, pbias, vcasn or vcasp (own) | 1 mV | 0.052 mV | 0.82 mV | 0.039 mV | strike_loops |
+| next-sample error after 0.5 pC on cmc, cmref, nbias, pbias, vcasn or vcasp (own) | 1 mV | 0.052 mV | 0.82 mV | 0.040 mV | strike_loops |
 | struck-sample error (printed) | none | 47 mV | 41 mV | 56 mV | strike |
-| offset after calibration | within 4 mV | 0.15 to 1.11 mV | -0.04 to 1.02 mV | 0.38 to 1.38 mV | offset |
+| offset after calibration | within 4 mV | 0.16 to 1.11 mV | -0.04 to 1.02 mV | 0.37 to 1.37 mV | offset |
 | offset at mid-code (printed) | none | -2.7 to 2.7 mV | -2.7 to 2.8 mV | -2.8 to 2.7 mV | offset |
-| offset with clk 30 ns early or late, two seeds (own) | within 4 mV | | 0.50 to 0.82 mV | | offset |
+| offset with clk 30 ns early or late, two seeds (own) | within 4 mV | | 0.49 to 0.82 mV | | offset |
 | output common mode at the end of hold, vcmo 0.85 V (printed) | none | | 0.837 to 0.866 V | | offset |
 | whole-circuit error over a full-scale staircase | 1.95 mV | 0.47 mV | 4.70 mV (pending) | 0.50 mV | top |
 | wake-up from power-down release | 4 us | 2.90 us | 2.90 us | 2.90 us | top |
@@ -117,7 +117,7 @@ drawn on the wrong phase, and a bias resistor drawn a decade short) was caught.
 The benches also print figures that no row judges. The lowest folding node in
 the hold bench is 0.45, 0.32 and 0.63 V at tt, ss_cold and ff_hot. The worst
 terminal voltage of a path's switches is 1.79, 1.73 and 1.83 V in the top
-bench, and 1.91, 1.86 and 1.98 V in the strike bench, where a bottom-plate
+bench, and 1.91, 1.86 and 1.99 V in the strike bench, where a bottom-plate
 strike drives the off input switch. At ss_cold the 1.73 V is the boosted gate
 of a flip switch against its source and drain at turn-on, 20 mV above the
 supply, and stands on the pending list. The tail falls to about 20 mV while a
@@ -127,9 +127,15 @@ The whole-circuit error at ss_cold is on the pending list. A full-scale step
 slews the falling output with its sink alone, 12.5 uA at ss_cold, and its
 folding node recovers from collapse for about 40 ns, so the samples at -1 and
 +1 V end about 4.7 mV short. The 0.5 V step of the hold row settles. Five
-attempts are in `doc/failures.md`, the best reaching 2.26 mV on the schematic.
+attempts are in the design failure notes (Design failures, section OTA), the
+best reaching 2.26 mV on the schematic.
 The same limit gives 1.99 mV at fs, 1.71 V and 0 C, one of the crossed corners
 below. The model, logic and flow rows are not built yet.
+
+The top bench runs at ngspice's default tolerances. At tt, outside CI, a run
+with reltol 1e-4 gave a whole-circuit error of 0.25 mV in place of 0.47 mV,
+the held +1 V sample being 0.23 mV apart, so the top bench's figures carry
+about 0.2 mV of numerical error.
 
 ### Crossed corners
 
@@ -203,8 +209,12 @@ the OTA and CMFB extracted) and `haush_ota.toml` and `haush_cmfb.toml` (kind
 analog: DRC, LVS and the loop row of each drawn cell). CI runs them side by
 side through `.ci/run`.
 
-On eight cores the run of commit b2cd9cf took 31.4 minutes and 227 CPU
-minutes, above the 30 minutes CI aims at. The offset rows take about 92 CPU
-minutes (34 whole-circuit transients of about 2.7 minutes), the strikes on the
-loop nets about 40, and the hold and strike benches about 8 minutes each at
-ss_cold. The top deck alone takes about 3.3 CPU minutes at ss_cold.
+On eight cores the clean-clone run of commit bf2a5a2 took 19.8 minutes and
+147 CPU minutes. The offset rows take about 55 CPU minutes (34 whole-circuit
+transients of about 1.6 minutes), the strikes on the loop nets about 34, the
+hold bench about 22 and the strike bench about 17; the hold bench at ss_cold
+is the longest single run, at about 7.5 minutes of wall time. The offset bench keeps
+ngspice's truncation tolerance of 7, which ngspice lowers to 1 when XSPICE
+devices (the controller's bridges) are present; its settled offsets moved by
+under 20 uV with it. The top bench keeps 1: its held +1 V sample moved by
+0.28 mV with 7.

@@ -174,3 +174,28 @@ extracted in the entries that say so.
   fingers, and the layout costs 2 to 3 degrees.
 - CMFB: labels placed on via pads moved to the via layers. Each port track now
   runs past its last via and is labelled on plain met2.
+
+## Sign-off run time
+
+- A clean-clone run of the whole CI on commit fa64aa0 took 38.9 minutes on
+  eight cores and 250 CPU minutes; the same design had taken 31.4 minutes in
+  a run of an earlier session. Sign-off starts its runs
+  in the order of the rows, the specification's first, so the nine strike
+  runs on the loop nets (about 7 minutes each) started 21 minutes in and set
+  the end. Two things cost most of the time. ngspice lowers the truncation
+  tolerance trtol from 7 to 1 whenever an XSPICE device is in the circuit,
+  and the offset bench has the controller's bridges, so each of its 34 runs
+  took about 3.2 minutes. The strike bench warmed up four cycles before each
+  of its five transients. The offset bench now sets xtrtol to keep 7 (the
+  settled offsets moved by under 20 uV), and the strike bench warms up two
+  cycles (at ss_cold the figures moved by under 2 uV, for the plates and for
+  cmc and cmref).
+- Moving the project's own rows into a file included before the locked
+  limits did not change the order: sign-off still ran them last. That change
+  was taken back.
+- KLU in place of Sparse 1.3 left the hold bench's time unchanged: the
+  transistor models, not the matrix, take the time.
+- With trtol 7 in the top bench, the held +1 V sample at tt moved by 0.28 mV
+  and the whole-circuit error from 0.47 to 0.30 mV. A run with reltol 1e-4
+  gave 0.25 mV. The top bench keeps trtol 1 and ngspice's default reltol, so
+  its figures carry about 0.2 mV of numerical error, pessimistic at tt.
