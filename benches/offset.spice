@@ -49,21 +49,15 @@ meas tran untrimmed find vout at=4794.5n
 meas tran late find vout at=4994.5n
 let untrimmed_mv = 500 * (untrimmed + late)
 
-* trim code after the search, read from the controller's outputs
+* trim code after the search, and during the untrimmed holds (mid-code), read
+* from the controller's outputs
 let code = 0
+let loaded_code = 0
 let weight = 16
 foreach line t4 t3 t2 t1 t0
   let level = 0
   meas tran level find v($line) at=3.5u
   let code = code + weight * (level gt 0.9)
-  let weight = weight / 2
-end
-
-* trim code during the untrimmed holds, which must be mid-code
-let loaded_code = 0
-let weight = 16
-foreach line t4 t3 t2 t1 t0
-  let level = 0
   meas tran level find v($line) at=4.7u
   let loaded_code = loaded_code + weight * (level gt 0.9)
   let weight = weight / 2
