@@ -6,9 +6,19 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := haush_ota haush_cmfb
 CONFIGS := haush $(DRAWN)
 
-.PHONY: all netlists rtl layouts extracted pictures test test-rtl test-flops top signoff clean
+.PHONY: all python netlists rtl layouts extracted pictures test test-rtl test-flops top signoff clean
 
-all: netlists rtl layouts extracted
+all: python netlists rtl layouts extracted
+
+# Python packages that the measurements, the model and the datasheet import
+PYTHON_PACKAGES := numpy scipy==1.17.1 matplotlib==3.11.2
+
+python: build/python.stamp
+
+build/python.stamp: Makefile
+	@mkdir -p build
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore $(PYTHON_PACKAGES)
+	@touch $@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -50,7 +60,7 @@ build/rtl/haush_ctrl.vvp: rtl/haush_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: test-rtl test-flops
+test: python test-rtl test-flops
 
 test-rtl: build/rtl/haush_ctrl_tb.vvp
 	vvp -n $<
