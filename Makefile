@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := haush_ota haush_cmfb
 CONFIGS := haush $(DRAWN)
 
-.PHONY: all python netlists rtl layouts extracted pictures test test-rtl test-flops top signoff clean
+.PHONY: all python netlists rtl layouts extracted pictures test test-rtl test-flops test-datasheet top signoff datasheet clean
 
 all: python netlists rtl layouts extracted
 
@@ -60,7 +60,7 @@ build/rtl/haush_ctrl.vvp: rtl/haush_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: python test-rtl test-flops
+test: python test-rtl test-flops test-datasheet
 
 test-rtl: build/rtl/haush_ctrl_tb.vvp
 	vvp -n $<
@@ -69,6 +69,9 @@ test-rtl: build/rtl/haush_ctrl_tb.vvp
 test-flops:
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/count_flops.log -c tests/rtl/count_flops.tcl
+
+test-datasheet: python
+	python3 -m unittest tests/datasheet/test_datasheet.py
 
 build/rtl/haush_ctrl_tb.vvp: rtl/haush_ctrl.sv tests/rtl/haush_ctrl_tb.sv
 	@mkdir -p build/rtl
@@ -80,6 +83,13 @@ top: all
 
 signoff: all
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+
+# datasheet and its curves from a sign-off run; DATASHEET_FLAGS=--partial writes
+# curves whose data the run lacks as missing, in place of failing
+RUN ?= build/signoff/haush
+
+datasheet: python
+	python3 doc/datasheet.py $(RUN) $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

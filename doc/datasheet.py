@@ -1,0 +1,675 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md and its curves from one sign-off run of signoff/haush.toml."""
+
+import argparse
+import csv
+import datetime
+import fnmatch
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
+ASSEMBLED = "ASSEMBLED"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    unit: str
+    about: str
+    corners: list
+    low: float = None
+    high: float = None
+    stretch: bool = False
+    samples: int = 0
+    own: bool = False
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    corner: str
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass
+class Cell:
+    """One row's figure at one corner, as the table shows it."""
+
+    text: str
+    low: float = None
+    high: float = None
+    netlists: set = field(default_factory=set)
+
+
+# Short titles for the table; a row that is not listed shows its own description
+TITLES = {
+    "hold_error": "Hold error, 0.5 V step",
+    "strike_next_error": "Next-sample error after 0.5 pC on a sampling node",
+    "strike_struck_error": "Struck-sample error",
+    "offset_trimmed": "Offset after calibration",
+    "offset_untrimmed": "Offset at mid-code, before trim",
+    "function_typical": "Whole-circuit error over a full-scale staircase, typical corner",
+    "function": "Whole-circuit error over a full-scale staircase",
+    "wakeup": "Wake-up from power-down release",
+    "noise": "Input-referred noise at 85 C (estimate)",
+    "power": "Supply power at 5 MS/s",
+    "standby": "Power-down current",
+    "stability_dm": "Differential phase margin",
+    "stability_cm": "Common-mode phase margin",
+    "startup": "Bias start-up",
+    "model_agreement": "Model hold error against the transistors'",
+    "model_sfdr": "SFDR at 1 MHz with strikes",
+    "model_critical_charge": "Strike charge for 1 LSB next-sample error",
+    "logic_bench": "Controller bench failures",
+    "logic_reset": "Unknown outputs after reset",
+    "flow_violations": "Routing, DRC and antenna violations of the controller",
+    "flow_setup": "Worst setup slack of the controller",
+    "flow_hold": "Worst hold slack of the controller",
+    "strike_loops": "Next-sample error after 0.5 pC on a loop net",
+    "ota_gain": "OTA gain at output swing ends",
+    "ota_gain_mismatch": "OTA gain at output swing ends, mismatch",
+    "offset_clk_skew": "Offset after calibration, clk 30 ns early or late",
+    "output_common_mode": "Output common mode at the end of hold",
+}
+
+# Figures that come from no transistor netlist
+SOURCES_BY_BENCH = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+
+
+# Reading the run
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_rows(config_path, root=ROOT):
+    """Rows of the configuration in order: those of its included files first, then its own."""
+    config = read_toml(config_path)
+    includes = config.get("include", [])
+    parts = [(read_toml(root / name), False) for name in ([includes] if isinstance(includes, str) else includes)]
+    parts.append((config, True))
+    corners = [corner["name"] for part, _ in parts for corner in part.get("corner", [])]
+    if not corners:
+        raise DatasheetError(f"{config_path}: no [[corner]] in the configuration or its includes")
+    rows = []
+    for part, own in parts:
+        for spec in part.get("spec", []):
+            try:
+                name, figure = spec["name"], spec["figure"]
+            except KeyError as missing:
+                raise DatasheetError(f"{config_path}: a [[spec]] row has no {missing}") from None
+            if figure.count(".") != 1:
+                raise DatasheetError(f"{config_path}: row {name} has the figure {figure!r}, not BENCH.NAME")
+            unknown = [corner for corner in spec.get("corners", []) if corner not in corners]
+            if unknown:
+                raise DatasheetError(f"{config_path}: row {name} names unknown corners {unknown}")
+            rows.append(Row(name=name, bench=figure.split(".")[0], unit=spec.get("unit", ""), about=spec.get("about", name),
+                            corners=spec.get("corners", corners), low=spec.get("min"), high=spec.get("max"),
+                            stretch=spec.get("stretch", False), samples=spec.get("samples", 0), own=own))
+    return rows, corners
+
+
+def read_values(path, corners):
+    try:
+        stream = open(path, newline="")
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    with stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUE_COLUMNS:
+        raise DatasheetError(f"{path}: the header must be {','.join(VALUE_COLUMNS)}")
+    values = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUE_COLUMNS):
+            raise DatasheetError(f"{path}:{number}: {len(line)} fields in place of {len(VALUE_COLUMNS)}")
+        row, where, text, unit, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {text!r} is not finite")
+        corner = where.split()[0] if where.split() else ""
+        if corner not in corners:
+            raise DatasheetError(f"{path}:{number}: {where!r} names no corner of the configuration")
+        if netlist not in NETLISTS:
+            raise DatasheetError(f"{path}:{number}: unknown netlist {netlist!r}")
+        if not row:
+            raise DatasheetError(f"{path}:{number}: no row name")
+        values.append(Value(row, where, corner, value, unit, netlist))
+    return values
+
+
+def read_pending(path):
+    """{key: reason} of the pending list."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    pending = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path}:{number}: a key with no reason")
+        pending[parts[0]] = parts[1].strip()
+    return pending
+
+
+def pending_reason(pending, config_name, row):
+    """The reason under which a row stands pending, or None."""
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) >= 2 and fnmatch.fnmatchcase(config_name, parts[0]) and parts[1] == "spec" and (
+                len(parts) == 2 or fnmatch.fnmatchcase(row, parts[2].split("/")[0])):
+            return reason
+    return None
+
+
+@dataclass
+class Report:
+    name: str
+    verdict: str
+    date: str
+    statuses: dict
+    assembled_from: list
+
+
+def read_report(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict) or "verdict" not in report:
+        raise DatasheetError(f"{path}: no verdict or checks")
+    date = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    statuses = {}
+    if report["verdict"] != ASSEMBLED:
+        if "spec" not in report["checks"]:
+            raise DatasheetError(f"{path}: no spec check")
+        for item in report["checks"]["spec"].get("items", []):
+            name = item["name"].split("/")[0]
+            status = "open" if "pending" in item else item["status"]
+            if name not in statuses or status != "pass":
+                statuses[name] = status
+    return Report(report.get("name", ""), report["verdict"], date, statuses, report.get("assembled_from", []))
+
+
+# Figures of one row at one corner
+
+def fmt(value):
+    if value == 0:
+        return "0"
+    size = abs(value)
+    if size >= 100:
+        return f"{value:.0f}"
+    if size >= 1e-3:
+        return f"{value:.{max(0, 2 - math.floor(math.log10(size)))}f}"
+    return f"{value:.2e}"
+
+
+def margin(row, value):
+    """Distance inside the nearer bound; negative outside it."""
+    return min(row.high - value if row.high is not None else math.inf, value - row.low if row.low is not None else math.inf)
+
+
+def summarize(row, values):
+    """The figure of one row at one corner: the range over mismatch samples, else the value nearest its bound."""
+    if not values:
+        return Cell("none")
+    numbers = [value.value for value in values]
+    netlists = {value.netlist for value in values}
+    low, high = min(numbers), max(numbers)
+    bounded = row.low is not None or row.high is not None
+    if row.samples or not bounded and low != high:
+        return Cell(f"{fmt(low)} to {fmt(high)}" if low != high else fmt(low), low, high, netlists)
+    worst = min(numbers, key=lambda number: margin(row, number)) if bounded else low
+    return Cell(fmt(worst), worst, worst, netlists)
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.low is not None and row.high is not None:
+        text = f"within ±{row.high:g}{unit}" if row.low == -row.high else f"{row.low:g} to {row.high:g}{unit}"
+    elif row.high is not None:
+        text = f"at most {row.high:g}{unit}"
+    elif row.low is not None:
+        text = f"at least {row.low:g}{unit}"
+    else:
+        return "printed"
+    return text + ", stretch" * row.stretch
+
+
+def source_of(row, netlists):
+    if row.bench in SOURCES_BY_BENCH:
+        return SOURCES_BY_BENCH[row.bench]
+    return ", ".join(sorted({NETLISTS[netlist] for netlist in netlists})) or "none"
+
+
+def status_text(row, report, reason):
+    if reason is not None:
+        return "pending"
+    if row.stretch:
+        return "printed"
+    if report.verdict == ASSEMBLED:
+        return "not judged"
+    return {"pass": "met", "fail": "missed", "error": "could not run", "open": "pending"}.get(report.statuses.get(row.name), "not judged")
+
+
+def row_table(rows, corners, values, report, pending, config_name):
+    """Markdown lines of the results table and the reasons of its pending rows."""
+    known = {row.name for row in rows}
+    strangers = sorted({value.row for value in values} - known)
+    if strangers:
+        raise DatasheetError(f"values.csv holds rows that the configuration lacks: {', '.join(strangers)}")
+    lines = ["| row | limit | " + " | ".join(corners) + " | from | status |", "|---" * (len(corners) + 4) + "|"]
+    reasons = []
+    for row in rows:
+        netlists = set()
+        cells = []
+        for corner in corners:
+            if corner not in row.corners:
+                cells.append("n/a")
+                continue
+            cell = summarize(row, [value for value in values if value.row == row.name and value.corner == corner])
+            netlists |= cell.netlists
+            cells.append(cell.text)
+        reason = pending_reason(pending, config_name, row.name)
+        status = status_text(row, report, reason)
+        if reason is not None:
+            reasons.append(reason)
+            status += f" ({len(reasons)})"
+        title = TITLES.get(row.name, row.about.split(";")[0])
+        notes = ", ".join([row.unit] * bool(row.unit) + ["own"] * row.own)
+        title += f" ({notes})" if notes else ""
+        lines.append(f"| {title} | {limit_text(row)} | " + " | ".join(cells) + f" | {source_of(row, netlists)} | {status} |")
+    return lines, reasons
+
+
+# Curves
+
+CURVES = {
+    "settling": ("model", ["tt", "ss_cold", "ff_hot"], "hold_settling.csv"),
+    "strikes": ("model", ["tt"], "strike_sweep.csv"),
+    "spectrum": ("model", ["tt"], "spectrum.csv"),
+    "wakeup": ("top", ["tt"], "wakeup.txt"),
+}
+
+
+def curve_sources(run, curve):
+    """{corner: path} of a curve's data, or the reason that it is missing."""
+    bench, corners, name = CURVES[curve]
+    found, absent = {}, []
+    for corner in corners:
+        path = run / "spec" / bench / corner / name
+        (found.__setitem__(corner, path) if path.is_file() else absent.append(corner))
+    if absent:
+        if not (run / "spec" / bench).is_dir():
+            return f"the run holds no {bench} bench"
+        return f"the {bench} bench wrote no {name} at {', '.join(absent)}"
+    return found
+
+
+def read_table(path, columns, comma=True):
+    """Named columns of a data file as float lists; comma-separated or, for ngspice's wrdata, blank-separated."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    split = (lambda line: [part.strip() for part in line.split(",")]) if comma else str.split
+    if not lines:
+        raise DatasheetError(f"{path}: empty")
+    header = split(lines[0])
+    missing = [column for column in columns if column not in header]
+    if missing:
+        raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+    table = {column: [] for column in columns}
+    for number, line in enumerate(lines[1:], 2):
+        parts = split(line)
+        if len(parts) != len(header):
+            raise DatasheetError(f"{path}:{number}: {len(parts)} fields in place of {len(header)}")
+        for column in columns:
+            try:
+                table[column].append(float(parts[header.index(column)]))
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {parts[header.index(column)]!r} is not a number") from None
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: fewer than two data lines")
+    return table
+
+
+def trim_code(table):
+    """Trim code from the logic levels of t4..t0, taking half the highest logic level as threshold."""
+    levels = [level for name in ("cal", "ready", "pd", "t4", "t3", "t2", "t1", "t0") for level in table[name]]
+    threshold = max(levels) / 2
+    if threshold < 0.5:
+        raise DatasheetError("the wake-up trace has no logic level above 1 V")
+    return [sum((table[f"t{bit}"][index] > threshold) << bit for bit in range(5)) for index in range(len(table["t0"]))], threshold
+
+
+class Plotter:
+    """Small PNGs with a footer that names the run."""
+
+    def __init__(self, folder, footer):
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as pyplot
+        self.pyplot = pyplot
+        self.folder = Path(folder)
+        self.footer = footer
+        pyplot.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7, "lines.linewidth": 1.0})
+
+    def figure(self, rows=1, height=2.8):
+        figure, axes = self.pyplot.subplots(rows, 1, figsize=(6.4, height), sharex=True, squeeze=False)
+        return figure, [axis for (axis,) in axes]
+
+    def save(self, figure, name, source):
+        figure.text(0.01, 0.01, f"{source}; {self.footer}", fontsize=6, color="0.35")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        path = self.folder / name
+        figure.savefig(path, dpi=100, metadata={"Software": "doc/datasheet.py", "Description": f"{source}; {self.footer}"})
+        self.pyplot.close(figure)
+        return path
+
+
+def plot_offsets(plotter, values, corners, source):
+    figure, (axis,) = plotter.figure(height=2.6)
+    positions = {corner: index for index, corner in enumerate(corners)}
+    drawn = False
+    for corner in corners:
+        before = {value.where: value.value for value in values if value.row == "offset_untrimmed" and value.corner == corner}
+        after = {value.where: value.value for value in values if value.row == "offset_trimmed" and value.corner == corner}
+        samples = sorted(set(before) & set(after))
+        for index, where in enumerate(samples):
+            x = positions[corner] + (index - (len(samples) - 1) / 2) * 0.06
+            axis.plot([x - 0.15, x + 0.15], [before[where], after[where]], color="0.75", linewidth=0.6)
+            axis.plot(x - 0.15, before[where], "o", color="tab:orange", markersize=3, label="at mid-code" if not drawn else None)
+            axis.plot(x + 0.15, after[where], "o", color="tab:blue", markersize=3, label="after calibration" if not drawn else None)
+            drawn = True
+    if not drawn:
+        raise DatasheetError("values.csv holds no offset sample with both offset_untrimmed and offset_trimmed")
+    for bound in (-4, 4):
+        axis.axhline(bound, color="tab:red", linestyle="--", linewidth=0.8)
+    axis.set_xticks(range(len(corners)), corners)
+    axis.set_ylabel("input-referred offset (mV)")
+    axis.set_title("Offset before and after trim, each mismatch sample")
+    axis.legend(loc="upper right")
+    axis.grid(axis="y", color="0.9")
+    return plotter.save(figure, "datasheet_offsets.png", source)
+
+
+def plot_wakeup(plotter, path, release_us, wakeup_us, source):
+    table = read_table(path, ["time", "vout", "vin", "cal", "ready", "pd", "t4", "t3", "t2", "t1", "t0"], comma=False)
+    code, threshold = trim_code(table)
+    time_us = [time * 1e6 for time in table["time"]]
+    figure, (analog, logic) = plotter.figure(2, height=3.6)
+    analog.plot(time_us, table["vout"], color="tab:blue", label="output, differential")
+    analog.plot(time_us, table["vin"], color="tab:orange", linewidth=0.8, label="input, differential")
+    analog.set_ylabel("V")
+    analog.set_title("Wake-up from power-down release, then a full-scale staircase")
+    if wakeup_us is not None:
+        analog.axvline(release_us + wakeup_us, color="tab:green", linestyle="--", linewidth=0.8, label="first settled sample")
+    analog.legend(loc="lower right", ncol=3)
+    for offset, name in enumerate(("pd", "cal", "ready")):
+        logic.plot(time_us, [3 * offset + (level > threshold) * 1.0 for level in table[name]], label=name)
+    logic.set_yticks([0.5, 3.5, 6.5], ["pd", "cal", "ready"])
+    logic.set_xlabel("time (us)")
+    code_axis = logic.twinx()
+    code_axis.step(time_us, code, where="post", color="tab:purple", linewidth=0.8)
+    code_axis.set_ylabel("trim code", color="tab:purple")
+    code_axis.set_ylim(-1, 32)
+    return plotter.save(figure, "datasheet_wakeup.png", source)
+
+
+# The document
+
+INTRODUCTION = """\
+HAUSH is a radiation-hardened sample-and-hold front end for the 10-bit pipelined ADC of a SKY130
+detector-readout chip. It is a fully differential flip-around sample-and-hold with dual-path hardening.
+It samples a 2 V differential full scale at 5 MS/s from a 1.71 to 1.89 V supply between 0 and 85 C,
+and drives the sampling network of the first 1.5-bit MDAC.
+
+Every sampling path and every OTA input transistor is split into two sisters (A and B) that each carry
+half the capacitance and share one tail. Charge from a particle strike on one floating node cuts that
+sister's NMOS gate off while the other sister keeps the loop closed, and the next track phase restores
+the struck node. The struck sample itself is spoiled by some tens of millivolts, and the sample after
+it is held within the hold-error budget. Every switch that touches a floating node is NMOS, so collected
+electrons always push a gate towards cut-off. The common-mode loop is returned to its reference in
+every track phase and clamped, so a strike on it is gone by the next hold.
+
+The chip is powered only during beam spills, so HAUSH trims itself every time it leaves power-down.
+Its controller holds the common-mode loop at its operating point while the bias settles, then runs a
+five-bit binary search on a current trim DAC in the OTA's folding nodes, deciding with a preamp and
+StrongARM latch that are powered only during calibration. Every flip-flop of the controller is kept in
+three voted copies.
+"""
+
+PORTS = """\
+| port | direction | function |
+|---|---|---|
+| vinp, vinn | input | differential input, common mode 0.9 V, 2 V differential full scale |
+| outp, outn | output | held output, into the first MDAC |
+| vcmi | input | OTA input common-mode reference, 0.8 V |
+| vcmo | input | output common-mode reference, 0.85 V |
+| ph1, ph1e, ph2 | input | track, early end of track (bottom-plate sampling), hold |
+| clk | input | controller clock, rising in the middle of ph1 |
+| pd_req | input | power-down request, asynchronous; pulses shorter than the controller's filter delay are ignored |
+| trim_load, trim_in[4:0] | input | a level on trim_load seen on two clock edges loads trim_in in place of the search; falling trim_load starts a new search |
+| ready | output | trim done, samples valid |
+| cal | output | calibration running |
+| vdd, vss | supply | 1.71 to 1.89 V |
+"""
+
+TIMING = """\
+| quantity | value |
+|---|---|
+| sample rate | 5 MS/s (200 ns period) |
+| ph1, track | 95 ns |
+| ph1e | falls 3 ns before ph1 |
+| ph2, hold | 95 ns |
+| gap between ph1 and ph2 | 5 ns on each side |
+| clk rising edge | middle of ph1, within 30 ns either way |
+| wake-up, pd_req release to the first settled sample | under 4 us |
+
+The three phases must not overlap. The controller reads the latch that fired when ph2 fell, so clk
+must rise during the following ph1. The benches drive every phase and clk through 100 ohm with 0.3 ns
+edges, and vcmi and vcmo through 200 ohm with 10 pF of MIM capacitance.
+
+While cal is high the next stage must keep its series switch open and park its sampling capacitors at
+vcmo, because its kick would swamp the offset that the OTA integrates during calibration. The next stage
+must also bootstrap its series switches, because a plain transmission gate barely conducts near 1.1 V
+at the slow corner. The benches load each output with such a switch and 1 pF of MIM capacitance.
+"""
+
+SETTLING_TEXT = "The held output of the transistors after a 0.5 V differential step, at the three corners."
+STRIKES_TEXT = ("The struck sample's error and the next sample's error against the charge that reaches one sister's "
+                "floating node 20 ns into hold: the model's sweep from 0.01 to 1 pC, with the transistor strikes as points.")
+SPECTRUM_TEXT = "The model's output spectrum for a sine near 1 MHz at -1 dBFS with kT/C and OTA noise and strikes."
+
+
+def describe_run(run, report, commit):
+    if report.verdict == ASSEMBLED:
+        parts = ", ".join(report.assembled_from)
+        return (f"benches run one by one with `signoff sim` on commit {commit} ({parts}) and collected in {run}, "
+                f"on {report.date}; this is not a sign-off run, and no row is judged")
+    return f"the sign-off run in {run} on commit {commit}, verdict {report.verdict}, report of {report.date}"
+
+
+def extracted_cells(run):
+    folder = run / "cells"
+    return sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+
+
+def netlist_words(cells):
+    if not cells:
+        return "every leaf simulated from its schematic"
+    return f"{', '.join(cells)} extracted from layout (capacitance only), the other leaves schematic with estimated wire loads"
+
+
+def write(run, out, config, pending_path, commit, partial, root=ROOT):
+    run, out = Path(run), Path(out)
+    rows, corners = read_rows(config, root)
+    values = read_values(run / "spec" / "values.csv", corners)
+    report = read_report(run / "report.json")
+    pending = read_pending(pending_path)
+    config_name = read_toml(config).get("name", Path(config).stem)
+    table, reasons = row_table(rows, corners, values, report, pending, config_name)
+    cells = extracted_cells(run)
+    run_words = describe_run(run, report, commit)
+    plotter = Plotter(out, f"commit {commit}, {report.date}")
+    lines = [
+        f"<!-- Generated by doc/datasheet.py from {run} (commit {commit}, report of {report.date}); edits here are lost. -->",
+        "", "# HAUSH sample-and-hold front end", "",
+        f"This datasheet is generated by doc/datasheet.py from {run_words}.", "",
+        "## Description", "", INTRODUCTION,
+        "## Ports", "", PORTS,
+        "## Timing", "", TIMING,
+        "## Results", "",
+        f"Each figure is the worst at its corner over the conditions of its row, or the range over the fixed-seed "
+        f"mismatch samples where the row has them. The column from says whether the figures come from the model, "
+        f"the schematic or an extracted layout. In this run schematic means {netlist_words(cells)}. "
+        f"Rows marked own are the project's own, beyond the specification. The noise row runs at 85 C at every corner. "
+        f"Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.71 V and 0 C with resistors and "
+        f"capacitors high, ff_hot is fast at 1.89 V and 85 C with resistors and capacitors low.", "",
+        *table, ""]
+    if reasons:
+        lines += ["Open rows, each still run and printed:", ""]
+        lines += [f"{number}. {reason}" for number, reason in enumerate(reasons, 1)] + [""]
+    others = [f"- {key}: {reason}" for key, reason in pending.items() if ":" not in key]
+    if others:
+        lines += ["Other open items of the project:", "", *others, ""]
+
+    lines += ["## Curves", ""]
+    missing = []
+
+    def missing_curve(title, text, why):
+        missing.append(f"{title}: {why}")
+        return [f"### {title}", "", text, "", f"This curve is missing: {why}.", ""]
+
+    for curve, title, text in (("settling", "Held output settling", SETTLING_TEXT),
+                               ("strikes", "Strike errors against charge", STRIKES_TEXT),
+                               ("spectrum", "Spectrum with strikes", SPECTRUM_TEXT)):
+        found = curve_sources(run, curve)
+        if isinstance(found, str):
+            lines += missing_curve(title, text, found)
+        else:
+            raise DatasheetError(f"the {curve} curve has data in {run} but no plot yet")
+
+    offset_netlists = {value.netlist for value in values if value.row in ("offset_trimmed", "offset_untrimmed")}
+    title = "Offset before and after trim"
+    text = ("Each mismatch sample's input-referred offset with the trim at mid-code and after the search, from the "
+            "whole circuit with the controller acting; the dashed lines are the ±4 mV limit.")
+    if offset_netlists:
+        source = f"offset bench, {', '.join(sorted(NETLISTS[netlist] for netlist in offset_netlists))}"
+        path = plot_offsets(plotter, values, corners, source)
+        lines += [f"### {title}", "", text + f" Transistors, {source}, {run_words}.", "", f"![{title}]({path.name})", ""]
+    else:
+        lines += missing_curve(title, text, "values.csv of the run holds no offset row")
+
+    title = "Wake-up and staircase"
+    text = ("The whole circuit from the release of pd_req at 0.3 us with +0.3 V at the input, then a zero sample and "
+            "a staircase from -1 V to +1 V. The lower panel shows the controller's outputs and the trim code.")
+    found = curve_sources(run, "wakeup")
+    if isinstance(found, str):
+        lines += missing_curve(title, text, found)
+    else:
+        top = [value for value in values if value.row == "wakeup" and value.corner == "tt"]
+        netlist = ", ".join(sorted({NETLISTS[value.netlist] for value in top})) or "netlist not recorded"
+        source = f"top bench at tt, transistors, {netlist}"
+        path = plot_wakeup(plotter, found["tt"], 0.3, top[0].value if top else None, source)
+        lines += [f"### {title}", "", text + f" Transistors at tt, {netlist}, {run_words}.", "", f"![{title}]({path.name})", ""]
+
+    lines += ["## Layout", "",
+              "The OTA and the common-mode feedback are drawn; the other leaves are not drawn yet.", "",
+              "![OTA layout](haush_ota_layout.png)", "", "![CMFB layout](haush_cmfb_layout.png)", ""]
+    for picture in ("haush_ota_layout.png", "haush_cmfb_layout.png"):
+        if not (out / picture).is_file():
+            raise DatasheetError(f"{out / picture}: no such file")
+    if missing and not partial:
+        raise DatasheetError("curves without data: " + "; ".join(missing))
+    (out / "datasheet.md").write_text("\n".join(lines).rstrip() + "\n")
+    return missing
+
+
+def assemble(out, folders):
+    """Collect the output of several `signoff sim` runs into one run folder, for work on the datasheet."""
+    out = Path(out)
+    if out.exists():
+        shutil.rmtree(out)
+    (out / "spec").mkdir(parents=True)
+    lines = [VALUE_COLUMNS]
+    names = []
+    for folder in map(Path, folders):
+        with open(folder / "spec" / "values.csv", newline="") as stream:
+            found = list(csv.reader(stream))
+        if not found or found[0] != VALUE_COLUMNS:
+            raise DatasheetError(f"{folder}/spec/values.csv: the header must be {','.join(VALUE_COLUMNS)}")
+        lines += found[1:]
+        for bench in (folder / "spec").iterdir():
+            if bench.is_dir():
+                shutil.copytree(bench, out / "spec" / bench.name, dirs_exist_ok=True)
+                names.append(bench.name)
+        if (folder / "cells").is_dir():
+            shutil.copytree(folder / "cells", out / "cells", dirs_exist_ok=True)
+    with open(out / "spec" / "values.csv", "w", newline="") as stream:
+        csv.writer(stream).writerows(lines)
+    (out / "report.json").write_text(json.dumps({"name": "haush", "verdict": ASSEMBLED, "checks": {},
+                                                 "assembled_from": sorted(set(names))}, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/haush", help="sign-off run folder")
+    parser.add_argument("--commit", help="commit of the run (default: git rev-parse --short HEAD)")
+    parser.add_argument("--config", default="signoff/haush.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--partial", action="store_true", help="write curves whose data is missing as missing, in place of failing")
+    parser.add_argument("--assemble", nargs="+", metavar="SIM_FOLDER", help="collect these `signoff sim` folders into RUN first")
+    args = parser.parse_args(argv)
+    try:
+        if args.assemble:
+            assemble(args.run, args.assemble)
+        commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                               capture_output=True, text=True).stdout.strip()
+        missing = write(args.run, args.out, args.config, args.pending, commit, args.partial)
+    except (DatasheetError, OSError, subprocess.CalledProcessError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    for one in missing:
+        print(f"datasheet: missing curve, {one}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
