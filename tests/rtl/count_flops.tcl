@@ -1,8 +1,8 @@
 # Flip-flops of haush_ctrl after a plain Yosys synthesis, run by yosys -c
 yosys -import
 
-# three copies of the 13-bit state word and of the five synchroniser stages
-set expected 54
+# three copies of the 17-bit state word and of the two first synchroniser stages
+set expected 57
 set failed 0
 
 foreach frontend {{read_verilog -sv} {read_slang --keep-hierarchy}} {

@@ -5,9 +5,9 @@ module haush_ctrl_tb;
   localparam real PERIOD = 200.0;
   localparam int FILTER_NS = 10;
 
-  // state word of the default WAIT_CYCLES, then five synchroniser stages
-  localparam int WORD = 13;
-  localparam int FLOPS = WORD + 5;
+  // state word of the default WAIT_CYCLES, then the two first synchroniser stages
+  localparam int WORD = 17;
+  localparam int FLOPS = WORD + 2;
 
   logic clk = 1'b0;
   logic pd_req;
@@ -20,12 +20,15 @@ module haush_ctrl_tb;
   int passed = 0;
   int failed = 0;
 
-  haush_ctrl #(.PD_DELAY_NS(FILTER_NS)) dut (.*);
+  logic extra_edge = 1'b0;
+  logic disturb = 1'b0;
+
+  haush_ctrl #(.PD_DELAY_NS(FILTER_NS)) dut (.clk(clk | extra_edge), .*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // comparator model: decides half a period after each trial code appears
-  always @(trim) comp <= #(PERIOD / 2) offset_lsb > $itor(trim) - 15.5;
+  // comparator: the latch decides on the trial code when the hold ends
+  always @(negedge clk) comp <= (offset_lsb > $itor(trim) - 15.5) ^ disturb;
 
   // output watch
   bit watching = 1'b0;
@@ -40,54 +43,40 @@ module haush_ctrl_tb;
     logic forced_bit;
 
     assign flops = {
-      dut.copies[copy].copy.word,
-      dut.copies[copy].copy.release_meta,
-      dut.copies[copy].copy.release_sync,
-      dut.copies[copy].copy.load_meta,
-      dut.copies[copy].copy.load_sync,
-      dut.copies[copy].copy.load_confirm
+      dut.copies[copy].copy.word, dut.copies[copy].copy.release_meta, dut.copies[copy].copy.load_meta
     };
 
     task flip(input int position);
       case (position)
-        0: dut.copies[copy].copy.load_confirm = ~dut.copies[copy].copy.load_confirm;
-        1: dut.copies[copy].copy.load_sync = ~dut.copies[copy].copy.load_sync;
-        2: dut.copies[copy].copy.load_meta = ~dut.copies[copy].copy.load_meta;
-        3: dut.copies[copy].copy.release_sync = ~dut.copies[copy].copy.release_sync;
-        4: dut.copies[copy].copy.release_meta = ~dut.copies[copy].copy.release_meta;
+        0: dut.copies[copy].copy.load_meta = ~dut.copies[copy].copy.load_meta;
+        1: dut.copies[copy].copy.release_meta = ~dut.copies[copy].copy.release_meta;
         default:
-        dut.copies[copy].copy.word[position-5] = ~dut.copies[copy].copy.word[position-5];
+        dut.copies[copy].copy.word[position-2] = ~dut.copies[copy].copy.word[position-2];
       endcase
     endtask
 
     task hold(input int position, input real span);
       forced_word = dut.copies[copy].copy.word;
-      if (position >= 5) forced_word[position-5] = ~forced_word[position-5];
+      if (position >= 2) forced_word[position-2] = ~forced_word[position-2];
       forced_bit = ~flops[position];
       case (position)
-        0: force dut.copies[copy].copy.load_confirm = forced_bit;
-        1: force dut.copies[copy].copy.load_sync = forced_bit;
-        2: force dut.copies[copy].copy.load_meta = forced_bit;
-        3: force dut.copies[copy].copy.release_sync = forced_bit;
-        4: force dut.copies[copy].copy.release_meta = forced_bit;
+        0: force dut.copies[copy].copy.load_meta = forced_bit;
+        1: force dut.copies[copy].copy.release_meta = forced_bit;
         default: force dut.copies[copy].copy.word = forced_word;
       endcase
       #(span);
       case (position)
-        0: release dut.copies[copy].copy.load_confirm;
-        1: release dut.copies[copy].copy.load_sync;
-        2: release dut.copies[copy].copy.load_meta;
-        3: release dut.copies[copy].copy.release_sync;
-        4: release dut.copies[copy].copy.release_meta;
+        0: release dut.copies[copy].copy.load_meta;
+        1: release dut.copies[copy].copy.release_meta;
         default: release dut.copies[copy].copy.word;
       endcase
     endtask
   end
 
   function automatic string flop_name(input int position);
-    string names[5] = '{"load_confirm", "load_sync", "load_meta", "release_sync", "release_meta"};
+    string names[5] = '{"load_meta", "release_meta", "load_confirm", "load_sync", "release_sync"};
     if (position < 5) return names[position];
-    return $sformatf("word[%0d]", position - 5);
+    return $sformatf("word[%0d]", position - 2);
   endfunction
 
   task automatic check(input bit ok, input string what);
@@ -123,6 +112,10 @@ module haush_ctrl_tb;
 
   function automatic bit copies_agree();
     return upsets[0].flops == upsets[1].flops && upsets[1].flops == upsets[2].flops;
+  endfunction
+
+  function automatic logic [2:0] gated_clocks();
+    return {dut.copies[2].copy.gated_clk, dut.copies[1].copy.gated_clk, dut.copies[0].copy.gated_clk};
   endfunction
 
   task automatic search_case(input real offset);
@@ -203,6 +196,7 @@ module haush_ctrl_tb;
   endtask
 
   int wait_edges;
+  real edge_offsets[2] = '{-0.1, 5.7};
   real offsets[10] = '{0.0, 0.3, -0.3, 7.7, -12.2, 15.4, -15.4, 3.5, 22.0, -22.0};
   initial begin
     pd_req = 1'b1;
@@ -269,6 +263,38 @@ module haush_ctrl_tb;
     #1;
     check(ready && trim == expected(-4.6), "search after a short pd_req");
 
+    // an extra clock edge during the search is caught by the check trial
+    foreach (edge_offsets[i]) begin
+      for (int edge_at = 0; edge_at < 5; edge_at++) begin
+        offset_lsb = edge_offsets[i];
+        pd_req = 1'b1;
+        #(PERIOD);
+        wake();
+        wait (cal);
+        repeat (edge_at + 1) @(negedge clk);
+        #(PERIOD / 4) extra_edge = 1'b1;
+        #10 extra_edge = 1'b0;
+        wait_ready(30);
+        #1;
+        check(ready && trim == expected(offset_lsb), $sformatf(
+              "offset %.2f, extra edge after decision %0d gave code %0d", offset_lsb, edge_at, trim));
+      end
+    end
+
+    // so is a wrong decision of the first trial
+    offset_lsb = 3.0;
+    pd_req = 1'b1;
+    #(PERIOD);
+    wake();
+    while (!cal) @(posedge clk);
+    @(posedge clk);
+    #10 disturb = 1'b1;
+    @(posedge clk);
+    #10 disturb = 1'b0;
+    wait_ready(30);
+    #1;
+    check(ready && trim == expected(3.0), $sformatf("wrong first decision gave code %0d", trim));
+
     // one flipped copy is outvoted and rewritten
     offset_lsb = 9.1;
     pd_req = 1'b1;
@@ -286,7 +312,7 @@ module haush_ctrl_tb;
     #5 dut.copies[2].copy.word[4] = ~dut.copies[2].copy.word[4];
     #1;
     check(trim == expected(9.1), "trim holds while a copy is wrong");
-    dut.copies[0].copy.word[WORD-1-:2] = 2'd1;
+    dut.copies[0].copy.word[WORD-1-:3] = 3'd1;
     #1;
     check(!cal && ready, "state holds while a copy is wrong");
 
@@ -375,10 +401,10 @@ module haush_ctrl_tb;
     // clock gated in power-down
     pd_req = 1'b1;
     #(PERIOD * 0.7);
-    check(!dut.gated_clk, "clock stopped");
+    check(gated_clocks() == 3'b000, "clocks stopped");
     repeat (3) begin
       #(PERIOD / 4);
-      check(!dut.gated_clk, "clock stays stopped");
+      check(gated_clocks() == 3'b000, "clocks stay stopped");
     end
 
     $display("%0d passed, %0d failed", passed, failed);
