@@ -38,7 +38,7 @@ xloadp outp vcmo sample sample_b park vdd 0 mdac_load
 xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 
 .control
-save outp outn cal ready vinp vcmi xip.p1e xip.xsh.gpa xip.xsh.bpa xip.xsh.xcore.xpa.input_gate xip.xsh.xcore.xpa.flip_gate
+save outp outn cal ready pd t4 t3 t2 t1 t0 vinp vinn vcmi xip.p1e xip.xsh.gpa xip.xsh.bpa xip.xsh.xcore.xpa.input_gate xip.xsh.xcore.xpa.flip_gate
 tran 0.5n 7u 0 2n
 let vout = v(outp) - v(outn)
 
@@ -97,5 +97,25 @@ print stress
 let offset_mv = 1000 * offset
 let error_mv = 1000 * worst
 print offset_mv wakeup_us error_mv switch_max_v
+
+* traces for the datasheet, every 5 ns
+let vin = v(vinp) - v(vinn)
+set traces = $curplot
+setplot new
+let time = vector(1401) * 5e-9
+setscale time
+let vout = interpolate({$traces}.vout)
+let vin = interpolate({$traces}.vin)
+let cal = interpolate({$traces}.v(cal))
+let ready = interpolate({$traces}.v(ready))
+let pd = interpolate({$traces}.v(pd))
+let t4 = interpolate({$traces}.v(t4))
+let t3 = interpolate({$traces}.v(t3))
+let t2 = interpolate({$traces}.v(t2))
+let t1 = interpolate({$traces}.v(t1))
+let t0 = interpolate({$traces}.v(t0))
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt vout vin cal ready pd t4 t3 t2 t1 t0
 .endc
 .end
