@@ -69,7 +69,7 @@ TITLES = {
     "function_typical": "Whole-circuit error over a full-scale staircase, typical corner",
     "function": "Whole-circuit error over a full-scale staircase",
     "wakeup": "Wake-up from power-down release",
-    "noise": "Input-referred noise at 85 C (estimate)",
+    "noise": "Input-referred noise at 85 C, estimated",
     "power": "Supply power at 5 MS/s",
     "standby": "Power-down current",
     "stability_dm": "Differential phase margin",
@@ -272,7 +272,7 @@ def limit_text(row):
 def source_of(row, netlists):
     if row.bench in SOURCES_BY_BENCH:
         return SOURCES_BY_BENCH[row.bench]
-    return ", ".join(sorted({NETLISTS[netlist] for netlist in netlists})) or "none"
+    return ", ".join(sorted({NETLISTS[netlist] for netlist in netlists})) or "n/a"
 
 
 def status_text(row, report, reason):
@@ -285,8 +285,8 @@ def status_text(row, report, reason):
     return {"pass": "met", "fail": "missed", "error": "could not run", "open": "pending"}.get(report.statuses.get(row.name), "not judged")
 
 
-def row_table(rows, corners, values, report, pending, config_name):
-    """Markdown lines of the results table and the reasons of its pending rows."""
+def row_table(rows, corners, values, report, pending, config_name, ran=None):
+    """Markdown lines of the results table and the reasons of its pending rows; ran lists the benches that ran, where known."""
     known = {row.name for row in rows}
     strangers = sorted({value.row for value in values} - known)
     if strangers:
@@ -302,7 +302,7 @@ def row_table(rows, corners, values, report, pending, config_name):
                 continue
             cell = summarize(row, [value for value in values if value.row == row.name and value.corner == corner])
             netlists |= cell.netlists
-            cells.append(cell.text)
+            cells.append("not run" if ran is not None and (row.bench, corner) not in ran else cell.text)
         reason = pending_reason(pending, config_name, row.name)
         status = status_text(row, report, reason)
         if reason is not None:
@@ -368,6 +368,11 @@ def read_table(path, columns, comma=True):
     return table
 
 
+# Held samples are read 5 ns before the end of each hold, as the top bench reads them
+PERIOD = 200e-9
+HELD_AT = 195e-9
+
+
 def trim_code(table):
     """Trim code from the logic levels of t4..t0, taking half the highest logic level as threshold."""
     levels = [level for name in ("cal", "ready", "pd", "t4", "t3", "t2", "t1", "t0") for level in table[name]]
@@ -389,8 +394,9 @@ class Plotter:
         self.footer = footer
         pyplot.rcParams.update({"font.size": 8, "axes.titlesize": 9, "legend.fontsize": 7, "lines.linewidth": 1.0})
 
-    def figure(self, rows=1, height=2.8):
-        figure, axes = self.pyplot.subplots(rows, 1, figsize=(6.4, height), sharex=True, squeeze=False)
+    def figure(self, rows=1, height=2.8, ratios=None):
+        figure, axes = self.pyplot.subplots(rows, 1, figsize=(6.4, height), sharex=True, squeeze=False,
+                                            gridspec_kw={"height_ratios": ratios} if ratios else None)
         return figure, [axis for (axis,) in axes]
 
     def save(self, figure, name, source):
@@ -422,7 +428,6 @@ def plot_offsets(plotter, values, corners, source):
         axis.axhline(bound, color="tab:red", linestyle="--", linewidth=0.8)
     axis.set_xticks(range(len(corners)), corners)
     axis.set_ylabel("input-referred offset (mV)")
-    axis.set_title("Offset before and after trim, each mismatch sample")
     axis.legend(loc="upper right")
     axis.grid(axis="y", color="0.9")
     return plotter.save(figure, "datasheet_offsets.png", source)
@@ -432,22 +437,27 @@ def plot_wakeup(plotter, path, release_us, wakeup_us, source):
     table = read_table(path, ["time", "vout", "vin", "cal", "ready", "pd", "t4", "t3", "t2", "t1", "t0"], comma=False)
     code, threshold = trim_code(table)
     time_us = [time * 1e6 for time in table["time"]]
-    figure, (analog, logic) = plotter.figure(2, height=3.6)
-    analog.plot(time_us, table["vout"], color="tab:blue", label="output, differential")
-    analog.plot(time_us, table["vin"], color="tab:orange", linewidth=0.8, label="input, differential")
-    analog.set_ylabel("V")
-    analog.set_title("Wake-up from power-down release, then a full-scale staircase")
+    figure, (analog, logic, trim) = plotter.figure(3, height=4.2, ratios=(2.2, 1, 1))
+    held = [index for index, time in enumerate(table["time"]) if min((time - HELD_AT) % PERIOD, (HELD_AT - time) % PERIOD) < 1e-10]
+    if not held:
+        raise DatasheetError(f"{path}: no point at the end of a hold")
+    analog.plot(time_us, table["vout"], color="0.8", linewidth=0.5, label="output")
+    analog.plot(time_us, table["vin"], color="tab:orange", linewidth=0.8, label="input")
+    analog.plot([time_us[index] for index in held], [table["vout"][index] for index in held], ".", color="tab:blue",
+                markersize=3, label="held output")
+    analog.set_ylabel("differential (V)")
     if wakeup_us is not None:
         analog.axvline(release_us + wakeup_us, color="tab:green", linestyle="--", linewidth=0.8, label="first settled sample")
-    analog.legend(loc="lower right", ncol=3)
+    analog.legend(loc="lower left", bbox_to_anchor=(0, 1), ncol=4, frameon=False)
     for offset, name in enumerate(("pd", "cal", "ready")):
-        logic.plot(time_us, [3 * offset + (level > threshold) * 1.0 for level in table[name]], label=name)
-    logic.set_yticks([0.5, 3.5, 6.5], ["pd", "cal", "ready"])
-    logic.set_xlabel("time (us)")
-    code_axis = logic.twinx()
-    code_axis.step(time_us, code, where="post", color="tab:purple", linewidth=0.8)
-    code_axis.set_ylabel("trim code", color="tab:purple")
-    code_axis.set_ylim(-1, 32)
+        logic.plot(time_us, [1.5 * offset + (level > threshold) * 1.0 for level in table[name]], color="tab:blue")
+    logic.set_yticks([0.5, 2.0, 3.5], ["pd", "cal", "ready"])
+    logic.set_ylim(-0.3, 4.8)
+    trim.step(time_us, code, where="post", color="tab:purple")
+    trim.set_ylabel("trim code")
+    trim.set_ylim(-1, 32)
+    trim.set_yticks([0, 8, 16, 24, 31])
+    trim.set_xlabel("time (us)")
     return plotter.save(figure, "datasheet_wakeup.png", source)
 
 
@@ -462,8 +472,8 @@ and drives the sampling network of the first 1.5-bit MDAC.
 Every sampling path and every OTA input transistor is split into two sisters (A and B) that each carry
 half the capacitance and share one tail. Charge from a particle strike on one floating node cuts that
 sister's NMOS gate off while the other sister keeps the loop closed, and the next track phase restores
-the struck node. The struck sample itself is spoiled by some tens of millivolts, and the sample after
-it is held within the hold-error budget. Every switch that touches a floating node is NMOS, so collected
+the struck node. The struck sample errs by some tens of millivolts, and the sample after it must be
+within 1 mV. Every switch that touches a floating node is NMOS, so collected
 electrons always push a gate towards cut-off. The common-mode loop is returned to its reference in
 every track phase and clamped, so a strike on it is gone by the next hold.
 
@@ -483,8 +493,8 @@ PORTS = """\
 | vcmo | input | output common-mode reference, 0.85 V |
 | ph1, ph1e, ph2 | input | track, early end of track (bottom-plate sampling), hold |
 | clk | input | controller clock, rising in the middle of ph1 |
-| pd_req | input | power-down request, asynchronous; pulses shorter than the controller's filter delay are ignored |
-| trim_load, trim_in[4:0] | input | a level on trim_load seen on two clock edges loads trim_in in place of the search; falling trim_load starts a new search |
+| pd_req | input | power-down request, asynchronous, ignoring pulses shorter than the controller's filter delay |
+| trim_load, trim_in[4:0] | input | trim_load high on two clock edges loads trim_in in place of the search, and its fall starts a new search |
 | ready | output | trim done, samples valid |
 | cal | output | calibration running |
 | vdd, vss | supply | 1.71 to 1.89 V |
@@ -511,6 +521,20 @@ must also bootstrap its series switches, because a plain transmission gate barel
 at the slow corner. The benches load each output with such a switch and 1 pF of MIM capacitance.
 """
 
+OPERATION = """\
+While pd_req is high the bias is off, every switch phase is stopped and the controller's clock is
+gated, so the IP draws only leakage. When pd_req falls, the controller releases the bias at once and
+ties the outputs to vcmo and the common-mode control node to its reference while the bias settles. It
+then raises cal, shorts the OTA inputs to vcmi and runs the OTA open loop, so that its offset integrates
+on the output load during each ph2. The latch decides at the end of ph2, and the controller keeps or
+clears one trim bit at the next clk edge, from the top bit down. Two check trials then confirm that
+the comparator flips between the final code and the one above it, and the search runs again if it does
+not. The controller then drops cal and raises ready. The wake-up row of the results gives the time from
+the fall of pd_req to the first sample within 1 mV of its settled value.
+
+A known code can be loaded from trim_in with trim_load in place of the search.
+"""
+
 SETTLING_TEXT = "The held output of the transistors after a 0.5 V differential step, at the three corners."
 STRIKES_TEXT = ("The struck sample's error and the next sample's error against the charge that reaches one sister's "
                 "floating node 20 ns into hold: the model's sweep from 0.01 to 1 pC, with the transistor strikes as points.")
@@ -525,6 +549,13 @@ def describe_run(run, report, commit):
     return f"the sign-off run in {run} on commit {commit}, verdict {report.verdict}, report of {report.date}"
 
 
+def benches_run(run, corners):
+    """{(bench, corner)} that have a run folder, named CORNER or CORNER_more."""
+    return {(bench.name, corner) for bench in (run / "spec").iterdir() if bench.is_dir()
+            for folder in bench.iterdir() if folder.is_dir()
+            for corner in corners if folder.name == corner or folder.name.startswith(corner + "_")}
+
+
 def extracted_cells(run):
     folder = run / "cells"
     return sorted(path.name for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
@@ -532,8 +563,9 @@ def extracted_cells(run):
 
 def netlist_words(cells):
     if not cells:
-        return "every leaf simulated from its schematic"
-    return f"{', '.join(cells)} extracted from layout (capacitance only), the other leaves schematic with estimated wire loads"
+        return "every leaf simulated from its schematic with estimated wire loads"
+    return (f"{' and '.join(cells)} simulated as extracted from their layouts (capacitance only) wherever a bench holds them, "
+            "and the other leaves from their schematics with estimated wire loads")
 
 
 def write(run, out, config, pending_path, commit, partial, root=ROOT):
@@ -543,10 +575,12 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
     report = read_report(run / "report.json")
     pending = read_pending(pending_path)
     config_name = read_toml(config).get("name", Path(config).stem)
-    table, reasons = row_table(rows, corners, values, report, pending, config_name)
+    ran = benches_run(run, corners)
+    table, reasons = row_table(rows, corners, values, report, pending, config_name, ran)
     cells = extracted_cells(run)
     run_words = describe_run(run, report, commit)
-    plotter = Plotter(out, f"commit {commit}, {report.date}")
+    plotter = Plotter(out, f"commit {commit}, {report.date}" + ", benches collected from signoff sim, not a sign-off" * (
+        report.verdict == ASSEMBLED))
     lines = [
         f"<!-- Generated by doc/datasheet.py from {run} (commit {commit}, report of {report.date}); edits here are lost. -->",
         "", "# HAUSH sample-and-hold front end", "",
@@ -554,10 +588,12 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
         "## Description", "", INTRODUCTION,
         "## Ports", "", PORTS,
         "## Timing", "", TIMING,
+        "## Operation", "", OPERATION,
         "## Results", "",
         f"Each figure is the worst at its corner over the conditions of its row, or the range over the fixed-seed "
         f"mismatch samples where the row has them. The column from says whether the figures come from the model, "
-        f"the schematic or an extracted layout. In this run schematic means {netlist_words(cells)}. "
+        f"the schematic or an extracted layout. Schematic figures come from transistor benches that hold at least one "
+        f"leaf without a layout. In this run the benches had {netlist_words(cells)}. "
         f"Rows marked own are the project's own, beyond the specification. The noise row runs at 85 C at every corner. "
         f"Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.71 V and 0 C with resistors and "
         f"capacitors high, ff_hot is fast at 1.89 V and 85 C with resistors and capacitors low.", "",
@@ -590,9 +626,9 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
     text = ("Each mismatch sample's input-referred offset with the trim at mid-code and after the search, from the "
             "whole circuit with the controller acting; the dashed lines are the ±4 mV limit.")
     if offset_netlists:
-        source = f"offset bench, {', '.join(sorted(NETLISTS[netlist] for netlist in offset_netlists))}"
-        path = plot_offsets(plotter, values, corners, source)
-        lines += [f"### {title}", "", text + f" Transistors, {source}, {run_words}.", "", f"![{title}]({path.name})", ""]
+        netlist = ", ".join(sorted({NETLISTS[netlist] for netlist in offset_netlists}))
+        path = plot_offsets(plotter, values, corners, f"offset bench, transistors, {netlist}")
+        lines += [f"### {title}", "", text + f" Transistors ({netlist}), from {run_words}.", "", f"![{title}]({path.name})", ""]
     else:
         lines += missing_curve(title, text, "values.csv of the run holds no offset row")
 
@@ -605,9 +641,8 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
     else:
         top = [value for value in values if value.row == "wakeup" and value.corner == "tt"]
         netlist = ", ".join(sorted({NETLISTS[value.netlist] for value in top})) or "netlist not recorded"
-        source = f"top bench at tt, transistors, {netlist}"
-        path = plot_wakeup(plotter, found["tt"], 0.3, top[0].value if top else None, source)
-        lines += [f"### {title}", "", text + f" Transistors at tt, {netlist}, {run_words}.", "", f"![{title}]({path.name})", ""]
+        path = plot_wakeup(plotter, found["tt"], 0.3, top[0].value if top else None, f"top bench at tt, transistors, {netlist}")
+        lines += [f"### {title}", "", text + f" Transistors ({netlist}) at tt, from {run_words}.", "", f"![{title}]({path.name})", ""]
 
     lines += ["## Layout", "",
               "The OTA and the common-mode feedback are drawn; the other leaves are not drawn yet.", "",

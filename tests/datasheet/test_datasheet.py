@@ -55,6 +55,21 @@ class Table(unittest.TestCase):
         self.assertEqual(lines, (CASE / "table.md").read_text().splitlines())
         self.assertEqual(reasons, ["slow corner still open", "the model is not built yet"])
 
+    def test_bench_without_a_run_folder_says_not_run(self):
+        rows, corners = datasheet.read_rows(CASE / "case.toml")
+        found = datasheet.read_values(CASE / "values.csv", corners)
+        report = datasheet.read_report(CASE / "report.json")
+        lines, _ = datasheet.row_table(rows, corners, found, report, {}, "case", {("hold", "tt"), ("hold", "ff_hot")})
+        self.assertEqual(lines[2].split(" | ")[2:5], ["0.00600", "not run", "0.0104"])
+        self.assertEqual(lines[3].split(" | ")[2:5], ["not run"] * 3)
+
+    def test_run_folders_name_their_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name in ("hold/tt", "hold/ss_cold", "offset/ff_hot_sample_3", "strike_loops/tt_struck_34"):
+                (Path(folder) / "spec" / name).mkdir(parents=True)
+            self.assertEqual(datasheet.benches_run(Path(folder), CORNERS),
+                             {("hold", "tt"), ("hold", "ss_cold"), ("offset", "ff_hot"), ("strike_loops", "tt")})
+
     def test_own_rows_follow_the_included_rows(self):
         rows, corners = datasheet.read_rows(CASE / "case.toml")
         self.assertEqual(corners, CORNERS)
@@ -80,8 +95,8 @@ class Table(unittest.TestCase):
 class Worst(unittest.TestCase):
     def test_upper_limit_takes_the_largest_in_either_order(self):
         for numbers in ((0.2, 0.7), (0.7, 0.2)):
-            self.assertEqual(datasheet.summarize(row(high=1.0), values(*numbers, corner="tt")[:1] + [
-                datasheet.Value("row", "tt struck=2", "tt", numbers[1], "mV", "schematic")]).text, "0.700")
+            found = [datasheet.Value("row", f"tt struck={index}", "tt", number, "mV", "schematic") for index, number in enumerate(numbers)]
+            self.assertEqual(datasheet.summarize(row(high=1.0), found).text, "0.700")
 
     def test_lower_limit_takes_the_smallest_in_either_order(self):
         for numbers in ((64.9, 72.0), (72.0, 64.9)):
