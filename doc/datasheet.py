@@ -78,6 +78,9 @@ TITLES = {
     "model_agreement": "Model hold error against the transistors'",
     "model_sfdr": "SFDR at 1 MHz with strikes",
     "model_critical_charge": "Strike charge for 1 LSB next-sample error",
+    "model_early_ratio": "Model residual early in the hold against the transistors', ratio",
+    "model_hold_error": "Model's own hold error",
+    "model_blocks_hold_error": "Model's own hold error, short bench",
     "logic_bench": "Controller bench failures",
     "logic_reset": "Unknown outputs after reset",
     "flow_violations": "Routing, DRC and antenna violations of the controller",
@@ -91,7 +94,7 @@ TITLES = {
 }
 
 # Figures that come from no transistor netlist
-SOURCES_BY_BENCH = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+SOURCES_BY_BENCH = {"model": "model", "model_blocks": "model", "logic": "RTL", "flow": "routed logic"}
 
 
 # Reading the run
@@ -318,11 +321,13 @@ def row_table(rows, corners, values, report, pending, config_name, ran=None):
 # Curves
 
 CURVES = {
-    "settling": ("model", ["tt", "ss_cold", "ff_hot"], "hold_settling.csv"),
-    "strikes": ("model", ["tt"], "strike_sweep.csv"),
+    "settling": ("model", ["tt", "ss_cold", "ff_hot"], "hold_step.csv"),
+    "strikes": ("model", ["tt", "ss_cold", "ff_hot"], "strike_errors.csv"),
     "spectrum": ("model", ["tt"], "spectrum.csv"),
     "wakeup": ("top", ["tt"], "wakeup.txt"),
 }
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:red", "ff_hot": "tab:green"}
+LSB_MV = 1.95
 
 
 def curve_sources(run, curve):
@@ -339,32 +344,36 @@ def curve_sources(run, curve):
     return found
 
 
-def read_table(path, columns, comma=True):
-    """Named columns of a data file as float lists; comma-separated or, for ngspice's wrdata, blank-separated."""
+def read_table(path, columns, comma=True, words=()):
+    """Named columns of a data file, as floats or, for words, as text; comma-separated or, as ngspice's wrdata writes, blank-separated."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no such file") from None
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip() and not line.startswith("#")]
     split = (lambda line: [part.strip() for part in line.split(",")]) if comma else str.split
-    if not lines:
-        raise DatasheetError(f"{path}: empty")
-    header = split(lines[0])
-    missing = [column for column in columns if column not in header]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: fewer than two data lines")
+    header = split(lines[0][1])
+    missing = [column for column in [*columns, *words] if column not in header]
     if missing:
         raise DatasheetError(f"{path}: no column {', '.join(missing)}")
-    table = {column: [] for column in columns}
-    for number, line in enumerate(lines[1:], 2):
+    table = {column: [] for column in [*columns, *words]}
+    for number, line in lines[1:]:
         parts = split(line)
         if len(parts) != len(header):
             raise DatasheetError(f"{path}:{number}: {len(parts)} fields in place of {len(header)}")
+        for column in words:
+            table[column].append(parts[header.index(column)])
         for column in columns:
+            field = parts[header.index(column)]
             try:
-                table[column].append(float(parts[header.index(column)]))
+                value = float(field)
             except ValueError:
-                raise DatasheetError(f"{path}:{number}: {parts[header.index(column)]!r} is not a number") from None
-    if len(lines) < 3:
-        raise DatasheetError(f"{path}: fewer than two data lines")
+                raise DatasheetError(f"{path}:{number}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: {field!r} is not finite")
+            table[column].append(value)
     return table
 
 
@@ -408,6 +417,59 @@ class Plotter:
         return path
 
 
+def plot_settling(plotter, paths, source):
+    figure, (output, distance) = plotter.figure(2, height=3.6)
+    for corner, path in paths.items():
+        table = read_table(path, ["time_ns", "vout_v"])
+        final = table["vout_v"][-1]
+        colour = COLOURS.get(corner)
+        output.plot(table["time_ns"], table["vout_v"], color=colour, label=corner)
+        distance.semilogy(table["time_ns"], [max(abs(value - final) * 1e3, 1e-4) for value in table["vout_v"]], color=colour)
+    output.set_ylabel("held output (V)")
+    output.legend(loc="lower right")
+    distance.axhline(0.5, color="0.5", linestyle="--", linewidth=0.8)
+    distance.set_ylabel("from the value at\nthe end of hold (mV)")
+    distance.set_ylim(1e-3, 1e3)
+    distance.set_xlabel("time into the hold (ns)")
+    return plotter.save(figure, "datasheet_settling.png", source)
+
+
+def plot_strikes(plotter, paths, source):
+    figure, axes = plotter.figure(2, height=3.8)
+    for corner, path in paths.items():
+        table = read_table(path, ["charge_pc", "struck_error_mv", "next_error_mv"], words=["source"])
+        unknown = set(table["source"]) - {"model", "transistors"}
+        if unknown or "model" not in table["source"]:
+            raise DatasheetError(f"{path}: sources must be model and transistors, not {sorted(set(table['source']))}")
+        colour = COLOURS.get(corner)
+        for axis, column in zip(axes, ("struck_error_mv", "next_error_mv")):
+            for kind, style in (("model", "-"), ("transistors", "o")):
+                chosen = [index for index, name in enumerate(table["source"]) if name == kind]
+                axis.loglog([table["charge_pc"][index] for index in chosen],
+                            [max(abs(table[column][index]), 1e-4) for index in chosen], style, color=colour,
+                            markersize=3, label=f"{corner} {kind}" if column == "struck_error_mv" else None)
+    for axis, label in zip(axes, ("struck sample (mV)", "next sample (mV)")):
+        axis.axhline(LSB_MV, color="0.5", linestyle="--", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(color="0.92", which="both")
+    axes[0].legend(loc="upper left", ncol=3)
+    axes[1].set_xlabel("charge on one sister's floating node (pC)")
+    return plotter.save(figure, "datasheet_strikes.png", source)
+
+
+def plot_spectrum(plotter, path, sfdr_db, source):
+    table = read_table(path, ["frequency_mhz", "power_db"])
+    figure, (axis,) = plotter.figure(height=2.6)
+    axis.plot(table["frequency_mhz"], table["power_db"], color="tab:blue", linewidth=0.7)
+    if sfdr_db is not None:
+        axis.axhline(-sfdr_db, color="tab:red", linestyle="--", linewidth=0.8, label=f"SFDR {sfdr_db:.1f} dB")
+        axis.legend(loc="upper right")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dB of the carrier)")
+    axis.grid(color="0.92")
+    return plotter.save(figure, "datasheet_spectrum.png", source)
+
+
 def plot_offsets(plotter, values, corners, source):
     figure, (axis,) = plotter.figure(height=2.6)
     positions = {corner: index for index, corner in enumerate(corners)}
@@ -415,18 +477,19 @@ def plot_offsets(plotter, values, corners, source):
     for corner in corners:
         before = {value.where: value.value for value in values if value.row == "offset_untrimmed" and value.corner == corner}
         after = {value.where: value.value for value in values if value.row == "offset_trimmed" and value.corner == corner}
-        samples = sorted(set(before) & set(after))
+        samples = sorted(set(before) & set(after), key=lambda where: (len(where), where))
         for index, where in enumerate(samples):
-            x = positions[corner] + (index - (len(samples) - 1) / 2) * 0.06
-            axis.plot([x - 0.15, x + 0.15], [before[where], after[where]], color="0.75", linewidth=0.6)
-            axis.plot(x - 0.15, before[where], "o", color="tab:orange", markersize=3, label="at mid-code" if not drawn else None)
-            axis.plot(x + 0.15, after[where], "o", color="tab:blue", markersize=3, label="after calibration" if not drawn else None)
+            x = positions[corner] + (index - (len(samples) - 1) / 2) * 0.07
+            axis.plot([x, x], [before[where], after[where]], color="0.75", linewidth=0.6)
+            axis.plot(x, before[where], "o", color="tab:orange", markersize=3, label="at mid-code" if not drawn else None)
+            axis.plot(x, after[where], "o", color="tab:blue", markersize=3, label="after calibration" if not drawn else None)
             drawn = True
     if not drawn:
         raise DatasheetError("values.csv holds no offset sample with both offset_untrimmed and offset_trimmed")
     for bound in (-4, 4):
         axis.axhline(bound, color="tab:red", linestyle="--", linewidth=0.8)
     axis.set_xticks(range(len(corners)), corners)
+    axis.set_xlim(-0.5, len(corners) - 0.5)
     axis.set_ylabel("input-referred offset (mV)")
     axis.legend(loc="upper right")
     axis.grid(axis="y", color="0.9")
@@ -535,10 +598,14 @@ the fall of pd_req to the first sample within 1 mV of its settled value.
 A known code can be loaded from trim_in with trim_load in place of the search.
 """
 
-SETTLING_TEXT = "The held output of the transistors after a 0.5 V differential step, at the three corners."
+SETTLING_TEXT = ("The held output of the transistors over the hold that follows a 0.5 V differential step, at the three "
+                 "corners. The lower panel gives its distance from the value at the end of the hold, with the 0.5 mV "
+                 "of the hold-error row dashed.")
 STRIKES_TEXT = ("The struck sample's error and the next sample's error against the charge that reaches one sister's "
-                "floating node 20 ns into hold: the model's sweep from 0.01 to 1 pC, with the transistor strikes as points.")
-SPECTRUM_TEXT = "The model's output spectrum for a sine near 1 MHz at -1 dBFS with kT/C and OTA noise and strikes."
+                "floating node 20 ns into hold: the model's sweep from 0.01 to 1 pC as lines, the transistor strikes as "
+                "points, and 1 LSB (1.95 mV) dashed.")
+SPECTRUM_TEXT = ("The model's output spectrum for 8192 samples of a sine near 1 MHz at -1 dBFS with kT/C and OTA noise "
+                 "and one strike per thousand samples, showing the highest bin of each group of 16.")
 
 
 def describe_run(run, report, commit):
@@ -612,14 +679,20 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
         missing.append(f"{title}: {why}")
         return [f"### {title}", "", text, "", f"This curve is missing: {why}.", ""]
 
-    for curve, title, text in (("settling", "Held output settling", SETTLING_TEXT),
-                               ("strikes", "Strike errors against charge", STRIKES_TEXT),
-                               ("spectrum", "Spectrum with strikes", SPECTRUM_TEXT)):
+    model_netlist = ", ".join(sorted({NETLISTS[value.netlist] for value in values if value.row.startswith("model_")}))
+    transistors = f"transistors ({model_netlist or 'netlist not recorded'})"
+    for curve, title, text, source in (
+            ("settling", "Held output settling", SETTLING_TEXT, f"model bench, {transistors}"),
+            ("strikes", "Strike errors against charge", STRIKES_TEXT, f"model bench, model sweep and {transistors}"),
+            ("spectrum", "Spectrum with strikes", SPECTRUM_TEXT, "model bench, model at tt")):
         found = curve_sources(run, curve)
         if isinstance(found, str):
             lines += missing_curve(title, text, found)
-        else:
-            raise DatasheetError(f"the {curve} curve has data in {run} but no plot yet")
+            continue
+        plot = {"settling": plot_settling, "strikes": plot_strikes}.get(curve)
+        sfdr = [value.value for value in values if value.row == "model_sfdr" and value.corner == "tt"]
+        path = plot(plotter, found, source) if plot else plot_spectrum(plotter, found["tt"], sfdr[0] if sfdr else None, source)
+        lines += [f"### {title}", "", f"{text} From the {source}, {run_words}.", "", f"![{title}]({path.name})", ""]
 
     offset_netlists = {value.netlist for value in values if value.row in ("offset_trimmed", "offset_untrimmed")}
     title = "Offset before and after trim"

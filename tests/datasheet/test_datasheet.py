@@ -182,6 +182,63 @@ class Broken(unittest.TestCase):
                 write(folder)
 
 
+class Curves(unittest.TestCase):
+    """Each plot from a small made-up file, under 60 kB, and failing on a garbled one."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.plotter = datasheet.Plotter(self.folder, "commit 0000000")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def file(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+    def small(self, path):
+        self.assertTrue(0 < path.stat().st_size < 60_000, path)
+
+    def test_settling(self):
+        rows = "".join(f"{time},{0.5 * (1 - 0.9 ** time):.7f}\n" for time in range(0, 96, 5))
+        paths = {corner: self.file(f"{corner}.csv", "time_ns,vout_v\n" + rows) for corner in CORNERS}
+        self.small(datasheet.plot_settling(self.plotter, paths, "test"))
+        self.file("tt.csv", "time_ns,vout\n0,0\n1,0.1\n")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "no column vout_v"):
+            datasheet.plot_settling(self.plotter, paths, "test")
+
+    def test_strikes(self):
+        text = "source,charge_pc,struck_error_mv,next_error_mv\n"
+        text += "".join(f"model,{charge},{40 * charge},{0.2 * charge}\n" for charge in (0.01, 0.1, 1.0))
+        text += "transistors,0.5,21,0.1\n"
+        self.small(datasheet.plot_strikes(self.plotter, {"tt": self.file("strikes.csv", text)}, "test"))
+        garbled = self.file("garbled.csv", text.replace("transistors", "schematic"))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "sources"):
+            datasheet.plot_strikes(self.plotter, {"tt": garbled}, "test")
+
+    def test_spectrum(self):
+        text = "frequency_mhz,power_db\n" + "".join(f"{0.01 * index},{-90 + 90 * (index == 50)}\n" for index in range(200))
+        self.small(datasheet.plot_spectrum(self.plotter, self.file("spectrum.csv", text), 70.0, "test"))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "not a number"):
+            datasheet.plot_spectrum(self.plotter, self.file("bad.csv", text.replace("-90", "low", 1)), None, "test")
+
+    def test_offsets_pair_each_sample(self):
+        rows, corners = datasheet.read_rows(CASE / "case.toml")
+        found = datasheet.read_values(CASE / "values.csv", corners)
+        self.small(datasheet.plot_offsets(self.plotter, found, corners, "test"))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "no offset sample"):
+            datasheet.plot_offsets(self.plotter, [value for value in found if value.row != "offset_untrimmed"], corners, "test")
+
+    def test_wakeup(self):
+        lines = [f"{index * 5e-9:.4e} {0.3 * (index > 40)} 0.3 0 {1.8 * (index > 20)} 0 1.8 0 0 0 0" for index in range(120)]
+        path = self.file("wakeup.txt", " time vout vin cal ready pd t4 t3 t2 t1 t0\n" + "\n".join(lines) + "\n")
+        self.small(datasheet.plot_wakeup(self.plotter, path, 0.3, 2.9, "test"))
+        path = self.file("short.txt", " time vout vin cal ready pd t4 t3 t2 t1 t0\n" + "\n".join(lines[:30]) + "\n")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "end of a hold"):
+            datasheet.plot_wakeup(self.plotter, path, 0.3, 2.9, "test")
+
+
 class Wakeup(unittest.TestCase):
     def trace(self, folder, lines):
         path = Path(folder) / "wakeup.txt"
