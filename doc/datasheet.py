@@ -309,8 +309,8 @@ def row_table(rows, corners, values, report, pending, config_name, ran=None):
         reason = pending_reason(pending, config_name, row.name)
         status = status_text(row, report, reason)
         if reason is not None:
-            reasons.append(reason)
-            status += f" ({len(reasons)})"
+            reasons += [reason] * (reason not in reasons)
+            status += f" ({reasons.index(reason) + 1})"
         title = TITLES.get(row.name, row.about.split(";")[0])
         notes = ", ".join([row.unit] * bool(row.unit) + ["own"] * row.own)
         title += f" ({notes})" if notes else ""
@@ -331,17 +331,16 @@ LSB_MV = 1.95
 
 
 def curve_sources(run, curve):
-    """{corner: path} of a curve's data, or the reason that it is missing."""
+    """({corner: path} of a curve's data, why the other corners are missing or "")."""
     bench, corners, name = CURVES[curve]
-    found, absent = {}, []
-    for corner in corners:
-        path = run / "spec" / bench / corner / name
-        (found.__setitem__(corner, path) if path.is_file() else absent.append(corner))
+    found = {corner: run / "spec" / bench / corner / name for corner in corners}
+    absent = [corner for corner, path in found.items() if not path.is_file()]
+    if not (run / "spec" / bench).is_dir():
+        return {}, f"the run holds no {bench} bench"
     if absent:
-        if not (run / "spec" / bench).is_dir():
-            return f"the run holds no {bench} bench"
-        return f"the {bench} bench wrote no {name} at {', '.join(absent)}"
-    return found
+        return ({corner: path for corner, path in found.items() if corner not in absent},
+                f"the {bench} bench wrote no {name} at {', '.join(absent)}")
+    return found, ""
 
 
 def read_table(path, columns, comma=True, words=()):
@@ -435,23 +434,31 @@ def plot_settling(plotter, paths, source):
 
 
 def plot_strikes(plotter, paths, source):
+    from matplotlib.ticker import FuncFormatter, NullFormatter
     figure, axes = plotter.figure(2, height=3.8)
-    for corner, path in paths.items():
-        table = read_table(path, ["charge_pc", "struck_error_mv", "next_error_mv"], words=["source"])
-        unknown = set(table["source"]) - {"model", "transistors"}
-        if unknown or "model" not in table["source"]:
-            raise DatasheetError(f"{path}: sources must be model and transistors, not {sorted(set(table['source']))}")
-        colour = COLOURS.get(corner)
-        for axis, column in zip(axes, ("struck_error_mv", "next_error_mv")):
+    tables = {corner: read_table(path, ["charge_pc", "struck_error_mv", "next_error_mv"], words=["source"])
+              for corner, path in paths.items()}
+    for corner, table in tables.items():
+        if set(table["source"]) - {"model", "transistors"} or "model" not in table["source"]:
+            raise DatasheetError(f"{paths[corner]}: sources must be model and transistors, not {sorted(set(table['source']))}")
+
+    # A zero error is drawn at the floor, a decade below the least error of the panel
+    for axis, column in zip(axes, ("struck_error_mv", "next_error_mv")):
+        errors = [abs(error) for table in tables.values() for error in table[column] if error != 0]
+        floor = min(errors, default=1e-6) / 10
+        for corner, table in tables.items():
             for kind, style in (("model", "-"), ("transistors", "o")):
                 chosen = [index for index, name in enumerate(table["source"]) if name == kind]
                 axis.loglog([table["charge_pc"][index] for index in chosen],
-                            [max(abs(table[column][index]), 1e-4) for index in chosen], style, color=colour,
+                            [max(abs(table[column][index]), floor) for index in chosen], style, color=COLOURS.get(corner),
                             markersize=3, label=f"{corner} {kind}" if column == "struck_error_mv" else None)
     for axis, label in zip(axes, ("struck sample (mV)", "next sample (mV)")):
-        axis.axhline(LSB_MV, color="0.5", linestyle="--", linewidth=0.8)
+        axis.axhline(LSB_MV, color="0.5", linestyle="--", linewidth=0.8, label="1 LSB" if axis is axes[0] else None)
         axis.set_ylabel(label)
         axis.grid(color="0.92", which="both")
+        axis.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+        axis.yaxis.set_minor_formatter(NullFormatter())
+    axes[1].xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     axes[0].legend(loc="upper left", ncol=3)
     axes[1].set_xlabel("charge on one sister's floating node (pC)")
     return plotter.save(figure, "datasheet_strikes.png", source)
@@ -630,9 +637,9 @@ def extracted_cells(run):
 
 def netlist_words(cells):
     if not cells:
-        return "every leaf simulated from its schematic with estimated wire loads"
-    return (f"{' and '.join(cells)} simulated as extracted from their layouts (capacitance only) wherever a bench holds them, "
-            "and the other leaves from their schematics with estimated wire loads")
+        return "every leaf was simulated from its schematic with estimated wire loads"
+    return (f"{' and '.join(cells)} were simulated as extracted from their layouts (capacitance only) in every bench "
+            "that holds them, and the other leaves from their schematics with estimated wire loads")
 
 
 def write(run, out, config, pending_path, commit, partial, root=ROOT):
@@ -660,7 +667,7 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
         f"Each figure is the worst at its corner over the conditions of its row, or the range over the fixed-seed "
         f"mismatch samples where the row has them. The column from says whether the figures come from the model, "
         f"the schematic or an extracted layout. Schematic figures come from transistor benches that hold at least one "
-        f"leaf without a layout. In this run the benches had {netlist_words(cells)}. "
+        f"leaf without a layout. In this run {netlist_words(cells)}. "
         f"Rows marked own are the project's own, beyond the specification. The noise row runs at 85 C at every corner. "
         f"Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.71 V and 0 C with resistors and "
         f"capacitors high, ff_hot is fast at 1.89 V and 85 C with resistors and capacitors low.", "",
@@ -685,14 +692,18 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
             ("settling", "Held output settling", SETTLING_TEXT, f"model bench, {transistors}"),
             ("strikes", "Strike errors against charge", STRIKES_TEXT, f"model bench, model sweep and {transistors}"),
             ("spectrum", "Spectrum with strikes", SPECTRUM_TEXT, "model bench, model at tt")):
-        found = curve_sources(run, curve)
-        if isinstance(found, str):
-            lines += missing_curve(title, text, found)
+        found, why = curve_sources(run, curve)
+        if not found:
+            lines += missing_curve(title, text, why)
             continue
         plot = {"settling": plot_settling, "strikes": plot_strikes}.get(curve)
         sfdr = [value.value for value in values if value.row == "model_sfdr" and value.corner == "tt"]
         path = plot(plotter, found, source) if plot else plot_spectrum(plotter, found["tt"], sfdr[0] if sfdr else None, source)
-        lines += [f"### {title}", "", f"{text} From the {source}, {run_words}.", "", f"![{title}]({path.name})", ""]
+        lines += [f"### {title}", "", f"{text} From the {source}, {run_words}.", ""]
+        if why:
+            missing.append(f"{title}: {why}")
+            lines += [f"Part of this curve is missing: {why}.", ""]
+        lines += [f"![{title}]({path.name})", ""]
 
     offset_netlists = {value.netlist for value in values if value.row in ("offset_trimmed", "offset_untrimmed")}
     title = "Offset before and after trim"
@@ -707,10 +718,10 @@ def write(run, out, config, pending_path, commit, partial, root=ROOT):
 
     title = "Wake-up and staircase"
     text = ("The whole circuit from the release of pd_req at 0.3 us with +0.3 V at the input, then a zero sample and "
-            "a staircase from -1 V to +1 V. The lower panel shows the controller's outputs and the trim code.")
-    found = curve_sources(run, "wakeup")
-    if isinstance(found, str):
-        lines += missing_curve(title, text, found)
+            "a staircase from -1 V to +1 V. The lower panels show the controller's outputs and the trim code.")
+    found, why = curve_sources(run, "wakeup")
+    if not found:
+        lines += missing_curve(title, text, why)
     else:
         top = [value for value in values if value.row == "wakeup" and value.corner == "tt"]
         netlist = ", ".join(sorted({NETLISTS[value.netlist] for value in top})) or "netlist not recorded"

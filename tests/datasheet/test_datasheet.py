@@ -70,6 +70,16 @@ class Table(unittest.TestCase):
             self.assertEqual(datasheet.benches_run(Path(folder), CORNERS),
                              {("hold", "tt"), ("hold", "ss_cold"), ("offset", "ff_hot"), ("strike_loops", "tt")})
 
+    def test_curve_names_the_corners_it_lacks(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder)
+            self.assertEqual(datasheet.curve_sources(run, "settling"), ({}, "the run holds no model bench"))
+            (run / "spec" / "model" / "tt").mkdir(parents=True)
+            (run / "spec" / "model" / "tt" / "hold_step.csv").write_text("time_ns,vout_v\n")
+            found, why = datasheet.curve_sources(run, "settling")
+        self.assertEqual(list(found), ["tt"])
+        self.assertEqual(why, "the model bench wrote no hold_step.csv at ss_cold, ff_hot")
+
     def test_own_rows_follow_the_included_rows(self):
         rows, corners = datasheet.read_rows(CASE / "case.toml")
         self.assertEqual(corners, CORNERS)
