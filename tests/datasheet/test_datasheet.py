@@ -100,6 +100,9 @@ class Table(unittest.TestCase):
             with self.assertRaisesRegex(datasheet.DatasheetError, "curves without data"):
                 write(folder, partial=False)
             self.assertFalse((folder / "datasheet.md").exists())
+            self.assertEqual(sorted(path.name for path in folder.iterdir() if path.name.startswith(("datasheet", "."))), [])
+            write(folder, partial=True)
+            self.assertTrue((folder / "datasheet_offsets.png").is_file())
 
 
 class Worst(unittest.TestCase):
