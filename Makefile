@@ -6,9 +6,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := haush_ota haush_cmfb
 CONFIGS := haush $(DRAWN)
 
-.PHONY: all python netlists rtl layouts extracted pictures test test-rtl test-flops test-datasheet top signoff datasheet clean
+.PHONY: all python netlists rtl model layouts extracted pictures test test-rtl test-flops test-datasheet test-model top signoff datasheet clean
 
-all: python netlists rtl layouts extracted
+all: python netlists rtl model layouts extracted
 
 # Python packages that the measurements, the model and the datasheet import
 PYTHON_PACKAGES := numpy scipy==1.17.1 matplotlib==3.11.2
@@ -60,7 +60,15 @@ build/rtl/haush_ctrl.vvp: rtl/haush_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: python test-rtl test-flops test-datasheet
+# real-number model with its stimulus player, for the model benches
+model: build/model/haush_model_bench
+
+build/model/haush_model_bench: model/haush_model.sv model/haush_model_bench.sv
+	@mkdir -p build/model
+	verilator --binary --timing -j 2 -Wno-fatal --Mdir build/model/verilated --top-module haush_model_bench \
+	  -o $(CURDIR)/$@ $^ > build/model/verilate.log 2>&1 || { tail -20 build/model/verilate.log; exit 1; }
+
+test: python test-rtl test-flops test-datasheet test-model
 
 test-rtl: build/rtl/haush_ctrl_tb.vvp
 	vvp -n $<
@@ -72,6 +80,9 @@ test-flops:
 
 test-datasheet: python
 	python3 -m unittest tests/datasheet/test_datasheet.py
+
+test-model: python model
+	python3 -m unittest tests/model/test_measure.py tests/model/test_model.py
 
 build/rtl/haush_ctrl_tb.vvp: rtl/haush_ctrl.sv tests/rtl/haush_ctrl_tb.sv
 	@mkdir -p build/rtl

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // Real-number model of haush_sh with its calibration path, one sample per clock
 // period. On each falling clk edge it takes the input sampled in this period,
 // settles the flip-around hold for hold_time (slewing, dead time, then one
@@ -230,15 +232,15 @@ module haush_model (
     residual_offset = offset - trim_level(trim);
     limit = get("output_limit");
     if (pd) begin
-      vout = 0.0;
-      comp = 1'b0;
+      vout <= 0.0;
+      comp <= 1'b0;
       next_error = 0.0;
       vin_before = 0.0;
     end else if (cal) begin
       held = get("cal_gain") * residual_offset;
       decision = held + get("comp_offset") + get("comp_noise") * normal();
-      comp = decision > 0.0;
-      vout = held > limit ? limit : (held < -limit ? -limit : held);
+      comp <= decision > 0.0;
+      vout <= held > limit ? limit : (held < -limit ? -limit : held);
       next_error = 0.0;
       vin_before = 0.0;
     end else begin
@@ -249,8 +251,8 @@ module haush_model (
       struck = strike_error(strike_charge, 1'b0);
       held = held + next_error + (strike_side ? -struck : struck);
       next_error = strike_side ? -strike_error(strike_charge, 1'b1) : strike_error(strike_charge, 1'b1);
-      vout = held;
-      comp = 1'b0;
+      vout <= held;
+      comp <= 1'b0;
     end
   end
 

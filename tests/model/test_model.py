@@ -1,0 +1,100 @@
+"""Tests of the real-number model through its stimulus player, with known answers."""
+
+import pathlib
+import subprocess
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+BINARY = ROOT / "build" / "model" / "haush_model_bench"
+PARAMETERS = ROOT / "tests" / "cases" / "model_tt.params"
+
+
+def read_parameters(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            values[words[0]] = words[1]
+    return values
+
+
+class Model(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = pathlib.Path(self.folder.name)
+        self.values = read_parameters(PARAMETERS)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_model(self, samples, values=None, text=None):
+        parameters = self.path / "model.params"
+        if text is None:
+            text = "".join(f"{name} {value}\n" for name, value in (values or self.values).items())
+        parameters.write_text(text)
+        stimulus = self.path / "stimulus"
+        stimulus.write_text("".join(f"{vin} {charge} {side}\n" for vin, charge, side in samples))
+        output = self.path / "held"
+        result = subprocess.run([str(BINARY), f"+params={parameters}", "+seed=3", f"+stimulus={stimulus}",
+                                 f"+output={output}"], capture_output=True, text=True)
+        if result.returncode != 0 or "%Fatal" in result.stdout + result.stderr:
+            return None
+        return np.loadtxt(output, ndmin=1)
+
+    def quiet(self):
+        values = dict(self.values)
+        values["ota_noise"] = "0"
+        values["temperature"] = "0"
+        return values
+
+    def test_settles_to_finite_gain_value(self):
+        values = self.quiet()
+        values["hold_time"] = "1e-6"
+        held = self.run_model([(0.5, 0, 0), (0.5, 0, 0)], values)
+        beta = 1e-12 / (1e-12 + 60e-15 + 90e-15)
+        level = 0.5
+        for _ in range(4):
+            gain = 8000 + (4000 - 8000) * (level / 2) / 0.5
+            level = 0.5 / (1 + 1 / (gain * beta))
+        offset = -0.5e-3
+        self.assertAlmostEqual(held[1], level + offset, places=7)
+
+    def test_short_hold_is_still_slewing(self):
+        values = self.quiet()
+        values["hold_time"] = "3e-9"
+        held = self.run_model([(0.5, 0, 0), (0.5, 0, 0)], values)
+        slewed = 100e6 * (3e-9 - 1e-9)
+        self.assertAlmostEqual(held[1], slewed, places=9)
+        values["hold_time"] = "3e-9"
+        held = self.run_model([(-0.5, 0, 0), (-0.5, 0, 0)], values)
+        self.assertAlmostEqual(held[1], -slewed, places=9)
+
+    def test_strike_errors_and_side(self):
+        values = self.quiet()
+        plain = self.run_model([(0.5, 0, 0)] * 4, values)
+        struck = self.run_model([(0.5, 0, 0), (0.5, 0.2, 0), (0.5, 0, 0), (0.5, 0, 0)], values)
+        self.assertAlmostEqual(struck[1] - plain[1], 20e-3, places=9)
+        self.assertAlmostEqual(struck[2] - plain[2], 3e-6, places=12)
+        self.assertAlmostEqual(struck[3] - plain[3], 0.0, places=12)
+        other = self.run_model([(0.5, 0, 0), (0.5, 0.2, 1), (0.5, 0, 0), (0.5, 0, 0)], values)
+        self.assertAlmostEqual(other[1] - plain[1], -20e-3, places=9)
+        middle = self.run_model([(0.5, 0, 0), (0.5, (0.2 * 0.5) ** 0.5, 0), (0.5, 0, 0), (0.5, 0, 0)], values)
+        self.assertAlmostEqual(middle[1] - plain[1], (20e-3 + 47e-3) / 2, places=9)
+
+    def test_missing_parameter_fails(self):
+        values = dict(self.values)
+        del values["f_u"]
+        self.assertIsNone(self.run_model([(0.5, 0, 0)], values))
+
+    def test_garbled_parameter_fails(self):
+        text = "".join(f"{name} {value}\n" for name, value in self.values.items())
+        self.assertIsNone(self.run_model([(0.5, 0, 0)], text=text.replace("f_u 80e6", "f_u 80e6x")))
+        self.assertIsNone(self.run_model([(0.5, 0, 0)], text=text + "unknown_name 1\n"))
+        self.assertIsNone(self.run_model([(0.5, 0, 0)], text=text + "f_u 80e6\n"))
+
+
+if __name__ == "__main__":
+    unittest.main()
