@@ -88,6 +88,19 @@ build/rtl/haush_ctrl_tb.vvp: rtl/haush_ctrl.sv tests/rtl/haush_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# the stock OpenROAD flow on haush_ctrl, its reports and its standard-cell netlist
+.PHONY: flow test-flow
+all: flow
+test: test-flow
+
+flow: build/flow/haush_ctrl.rpt
+
+build/flow/haush_ctrl.rpt: rtl/haush_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+	sh flow/run.sh
+
+test-flow: python
+	python3 -m unittest tests/flow/test_figures.py
+
 # main job: the whole circuit from power-down release at the typical corner
 top: all
 	signoff sim signoff/haush.toml top --corner tt
