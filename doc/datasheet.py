@@ -234,7 +234,7 @@ def fmt(value):
     if value == 0:
         return "0"
     size = abs(value)
-    if size >= 100:
+    if size >= 100 or value == round(value):
         return f"{value:.0f}"
     if size >= 1e-3:
         return f"{value:.{max(0, 2 - math.floor(math.log10(size)))}f}"
@@ -279,6 +279,14 @@ def source_of(row, netlists):
     return ", ".join(sorted({NETLISTS[netlist] for netlist in netlists})) or "n/a"
 
 
+def short_title(about):
+    """A row's description up to its first clause break, capitalised."""
+    title = about.split(";")[0].strip()
+    if len(title) > 70:
+        title = title.split(", ")[0]
+    return title[:1].upper() + title[1:]
+
+
 def status_text(row, report, reason):
     if reason is not None:
         return "pending"
@@ -312,7 +320,7 @@ def row_table(rows, corners, values, report, pending, config_name, ran=None):
         if reason is not None:
             reasons += [reason] * (reason not in reasons)
             status += f" ({reasons.index(reason) + 1})"
-        title = TITLES.get(row.name, row.about.split(";")[0])
+        title = TITLES.get(row.name) or short_title(row.about)
         notes = ", ".join([row.unit] * bool(row.unit) + ["own"] * row.own)
         title += f" ({notes})" if notes else ""
         lines.append(f"| {title} | {limit_text(row)} | " + " | ".join(cells) + f" | {source_of(row, netlists)} | {status} |")
@@ -619,8 +627,8 @@ SPECTRUM_TEXT = ("The model's output spectrum for 8192 samples of a sine near 1 
 def describe_run(run, report, commit):
     if report.verdict == ASSEMBLED:
         parts = ", ".join(report.assembled_from)
-        return (f"benches run one by one with `signoff sim` on commit {commit} ({parts}) and collected in {run}, "
-                f"on {report.date}; this is not a sign-off run, and no row is judged")
+        return (f"benches run one by one with `signoff sim` ({parts}) and collected in {run} on {report.date}, "
+                f"written at commit {commit}. This is not a sign-off run, and no row is judged")
     return f"the sign-off run in {run} on commit {commit}, verdict {report.verdict}, report of {report.date}"
 
 
@@ -680,7 +688,7 @@ def compose(run, out, staging, config, pending_path, commit, root):
     if others:
         lines += ["Other open items of the project:", "", *others, ""]
 
-    lines += ["## Curves", ""]
+    lines += ["## Curves", "", "Every curve comes from the same run as the results table, and its footer names that run.", ""]
     missing = []
 
     def missing_curve(title, text, why):
@@ -690,9 +698,9 @@ def compose(run, out, staging, config, pending_path, commit, root):
     model_netlist = ", ".join(sorted({NETLISTS[value.netlist] for value in values if value.row.startswith("model_")}))
     transistors = f"transistors ({model_netlist or 'netlist not recorded'})"
     for curve, title, text, source in (
-            ("settling", "Held output settling", SETTLING_TEXT, f"model bench, {transistors}"),
-            ("strikes", "Strike errors against charge", STRIKES_TEXT, f"model bench, model sweep and {transistors}"),
-            ("spectrum", "Spectrum with strikes", SPECTRUM_TEXT, "model bench, model at tt")):
+            ("settling", "Held output settling", SETTLING_TEXT, f"{transistors}, model bench"),
+            ("strikes", "Strike errors against charge", STRIKES_TEXT, f"model and {transistors}, model bench"),
+            ("spectrum", "Spectrum with strikes", SPECTRUM_TEXT, "model at tt, model bench")):
         found, why = curve_sources(run, curve)
         if not found:
             lines += missing_curve(title, text, why)
@@ -700,7 +708,7 @@ def compose(run, out, staging, config, pending_path, commit, root):
         plot = {"settling": plot_settling, "strikes": plot_strikes}.get(curve)
         sfdr = [value.value for value in values if value.row == "model_sfdr" and value.corner == "tt"]
         path = plot(plotter, found, source) if plot else plot_spectrum(plotter, found["tt"], sfdr[0] if sfdr else None, source)
-        lines += [f"### {title}", "", f"{text} From the {source}, {run_words}.", ""]
+        lines += [f"### {title}", "", f"{text} {source[0].upper()}{source[1:]}.", ""]
         if why:
             missing.append(f"{title}: {why}")
             lines += [f"Part of this curve is missing: {why}.", ""]
@@ -713,7 +721,7 @@ def compose(run, out, staging, config, pending_path, commit, root):
     if offset_netlists:
         netlist = ", ".join(sorted({NETLISTS[netlist] for netlist in offset_netlists}))
         path = plot_offsets(plotter, values, corners, f"offset bench, transistors, {netlist}")
-        lines += [f"### {title}", "", text + f" Transistors ({netlist}), from {run_words}.", "", f"![{title}]({path.name})", ""]
+        lines += [f"### {title}", "", text + f" Transistors ({netlist}), offset bench.", "", f"![{title}]({path.name})", ""]
     else:
         lines += missing_curve(title, text, "values.csv of the run holds no offset row")
 
@@ -727,7 +735,7 @@ def compose(run, out, staging, config, pending_path, commit, root):
         top = [value for value in values if value.row == "wakeup" and value.corner == "tt"]
         netlist = ", ".join(sorted({NETLISTS[value.netlist] for value in top})) or "netlist not recorded"
         path = plot_wakeup(plotter, found["tt"], 0.3, top[0].value if top else None, f"top bench at tt, transistors, {netlist}")
-        lines += [f"### {title}", "", text + f" Transistors ({netlist}) at tt, from {run_words}.", "", f"![{title}]({path.name})", ""]
+        lines += [f"### {title}", "", text + f" Transistors ({netlist}) at tt, top bench.", "", f"![{title}]({path.name})", ""]
 
     lines += ["## Layout", "",
               "The OTA and the common-mode feedback are drawn in Magic. The other leaves are not drawn yet.", "",

@@ -129,9 +129,14 @@ class Worst(unittest.TestCase):
     def test_no_value_says_none(self):
         self.assertEqual(datasheet.summarize(row(high=1), []).text, "none")
 
+    def test_untitled_row_takes_its_description_to_the_first_break(self):
+        self.assertEqual(datasheet.short_title("least distance between copies; edge to edge"), "Least distance between copies")
+        self.assertEqual(datasheet.short_title("flip-flops of any copy still unknown at a clock edge after reset, counted over every edge"),
+                         "Flip-flops of any copy still unknown at a clock edge after reset")
+
     def test_format_keeps_three_digits(self):
-        self.assertEqual([datasheet.fmt(number) for number in (2.9, 0.47, 151.2, 68.44, -0.04, 0.0002)],
-                         ["2.90", "0.470", "151", "68.4", "-0.0400", "2.00e-04"])
+        self.assertEqual([datasheet.fmt(number) for number in (2.9, 0.47, 151.2, 68.44, -0.04, 0.0002, 57.0)],
+                         ["2.90", "0.470", "151", "68.4", "-0.0400", "2.00e-04", "57"])
 
 
 class Pending(unittest.TestCase):
