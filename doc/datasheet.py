@@ -303,6 +303,10 @@ def row_table(rows, corners, values, report, pending, config_name, ran=None):
     strangers = sorted({value.row for value in values} - known)
     if strangers:
         raise DatasheetError(f"values.csv holds rows that the configuration lacks: {', '.join(strangers)}")
+    units = {row.name: row.unit for row in rows}
+    for value in values:
+        if value.unit != units[value.row]:
+            raise DatasheetError(f"values.csv gives {value.row} in {value.unit!r}, the configuration in {units[value.row]!r}")
     lines = ["| row | limit | " + " | ".join(corners) + " | from | status |", "|---" * (len(corners) + 4) + "|"]
     reasons = []
     for row in rows:

@@ -177,6 +177,12 @@ class Broken(unittest.TestCase):
         with self.assertRaisesRegex(datasheet.DatasheetError, "gain"):
             datasheet.row_table(rows, corners, stranger, report, {}, "case")
 
+    def test_unit_unlike_the_configuration_fails(self):
+        rows, corners = datasheet.read_rows(CASE / "case.toml")
+        report = datasheet.read_report(CASE / "report.json")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "hold_error in 'uV'"):
+            datasheet.row_table(rows, corners, [datasheet.Value("hold_error", "tt", "tt", 6.0, "uV", "schematic")], report, {}, "case")
+
     def test_missing_or_garbled_report_fails(self):
         with Folder() as folder:
             (folder / "report.json").unlink()
