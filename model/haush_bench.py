@@ -27,7 +27,9 @@ READ_BEFORE_END = 5.5e-9
 FULL_SCALE = 1.0
 LSB = 1.95e-3
 
-# steps of the block bench ota_step, by cycle, and the transistor pattern
+# steps of the block bench ota_step, whose holds last twice the normal one, by
+# cycle, and the transistor patterns
+BLOCK_CYCLE = 295e-9
 STEP_CYCLES = {2: 0.25, 3: -0.25, 4: 0.5, 5: -0.5, 6: 1.0, 7: -1.0}
 PATTERN = [0.0, 0.0, 0.5, -0.5, 0.5, -0.5, -1.0, 1.0]
 STRUCK_PATTERN = [0.0, 0.0] + [0.5, -0.5] * 6
@@ -36,8 +38,13 @@ TABLE_CHARGES = [0.05, 0.2, 0.5, 1.0]
 CHECK_CHARGES = [0.1, 0.7]
 EARLY_TIMES = [20e-9, 35e-9]
 
-# residual at which the dead time is anchored, and the early window
-DEAD_LEVEL = 1e-3
+# The dead time is anchored at the block's residual at the read time where that
+# is 1 mV or more, and otherwise where the residual last exceeds 1 mV, because
+# below about 1 mV the block's residual rings and tails off in ways that one
+# pole does not follow.
+ANCHOR_LEVEL = 1e-3
+
+# early window
 EARLY_LOW = 1e-3
 EARLY_HIGH = 100e-3
 
@@ -167,16 +174,17 @@ def block_parameters(env, outputs):
 
 
 def step_parameters(path, tau):
-    """Slew rates and dead times from the closed-loop steps of ota_step."""
+    """Slew rates and dead times from the closed-loop steps of ota_step, whose
+    holds last twice the normal one."""
     time, value = measure.read_waveform(path)
+    read = HOLD - READ_BEFORE_END
     found = {}
     for cycle, step in STEP_CYCLES.items():
         # the bottom plates flip halfway up the bench's 0.3 ns edge
-        start = cycle * CYCLE + HOLD_START + 0.15e-9
-        held_time, held = measure.hold_window(time, value, start, HOLD - READ_BEFORE_END - 0.15e-9)
-        base = held[0]
-        final = measure.settled_value(held_time, held, tau, 10e-9)
-        found[step] = (held_time, held - base, final - base)
+        start = cycle * BLOCK_CYCLE + HOLD_START + 0.15e-9
+        held_time, held = measure.hold_window(time, value, start, 2 * HOLD - READ_BEFORE_END - 0.15e-9)
+        held = held - held[0]
+        found[step] = (held_time, held, held[-1])
     up_time, up, up_final = found[1.0]
     down_time, down, down_final = found[-1.0]
     slewing = {
@@ -188,12 +196,12 @@ def step_parameters(path, tau):
         for step in (size, -size):
             held_time, held, final = found[step]
             rate = slewing["slew_up"] if step > 0 else slewing["slew_down"]
-            # A step still far from settled at the read time is anchored at twice
-            # its last residual, so that a slow OTA gives a dead time, not a failure.
             residual = final - held
-            tail = np.abs(residual[held_time >= held_time[-1] - 5e-9])
-            level = max(DEAD_LEVEL, 2 * float(np.max(tail)))
-            crossing_time = measure.last_time_above(held_time, residual, level)
+            level = abs(float(np.interp(read - 0.15e-9, held_time, residual)))
+            crossing_time = read - 0.15e-9
+            if level < ANCHOR_LEVEL:
+                level = ANCHOR_LEVEL
+                crossing_time = measure.last_time_above(held_time, residual, level)
             dead.append(measure.dead_time(final, rate, tau, crossing_time, level))
         slewing[f"dead_time_{index}"] = sum(dead) / 2
     return slewing

@@ -54,13 +54,6 @@ def hold_window(time, value, start, length):
     return time[inside] - start, value[inside]
 
 
-def settled_value(time, value, tau, span):
-    """The value a single-pole tail is heading for, from its last span seconds."""
-    end = value[-1]
-    earlier = np.interp(time[-1] - span, time, value)
-    return end + (end - earlier) / math.expm1(span / tau)
-
-
 def slew_rate(time, value, final, low=0.2, high=0.5):
     """Mean rate of a step between low and high shares of its way, in V/s."""
     share = value / final

@@ -16,11 +16,13 @@ HAUSH model block: OTA slewing and recovery in closed loop with the hold load
 * level in ph1 and another to the output in ph2, as the input and flip switches
 * do; the flip also shares the bottom plate's charge with the output at once.
 * The differential steps are 0.25, 0.5 and 1 V each way after two warm-up
-* cycles, with the CMFB preset through both.
+* cycles, with the CMFB preset through both. Each hold lasts twice the normal
+* one, so that every step shows its settled value, and the first 95 ns are
+* those of a normal hold.
 vdd vdd 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
-vpreset preset 0 pwl(0 {vdd} 400n {vdd} 400.3n 0)
+vpreset preset 0 pwl(0 {vdd} {2*tcyc} {vdd} {2*tcyc+0.3n} 0)
 xbias low nbias pbias vcasn vcasp ntrim npre cmref vdd 0 haush_bias
 xdrv ph1 ph1e ph2 low low preset p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b en strobe vdd 0 haush_drv
 xwdrv p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b en strobe 0 haush_drv_wires
@@ -33,8 +35,8 @@ xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 
 * differential step of each cycle, and the bottom-plate switches at the side's
 * resistance of two sister switches in parallel
-vlevel level 0 pwl(0n 0 400n 0 401n 0.25 600n 0.25 601n -0.25 800n -0.25 801n 0.5
-+ 1000n 0.5 1001n -0.5 1200n -0.5 1201n 1 1400n 1 1401n -1)
+vlevel level 0 pwl(0 0 {2*tcyc} 0 {2*tcyc+1n} 0.25 {3*tcyc} 0.25 {3*tcyc+1n} -0.25 {4*tcyc} -0.25
++ {4*tcyc+1n} 0.5 {5*tcyc} 0.5 {5*tcyc+1n} -0.5 {6*tcyc} -0.5 {6*tcyc+1n} 1 {7*tcyc} 1 {7*tcyc+1n} -1)
 binput_p input_p 0 v={0.9 + v(level) / 2}
 binput_n input_n 0 v={0.9 - v(level) / 2}
 .model bottom_switch sw vt={vdd / 2} vh=0 ron=50 roff=1e12
@@ -61,11 +63,15 @@ xwnb bottom_n outn innb vcmi 0 haush_path_wires
 set num_threads=1
 save outp outn foldp foldn
 set numdgt=12
-tran 0.1n 1600n 0 0.5n
+alterparam thold=190e-9
+reset
+let tstop = 8 * 295e-9
+let start = 2 * 295e-9
+tran 0.1n $&tstop 0 0.5n
 let fold_low_v = 10
-meas tran fold_low_v min v(foldp) from=400e-9 to=1600e-9
+meas tran fold_low_v min v(foldp) from=$&start to=$&tstop
 let low = 0
-meas tran low min v(foldn) from=400e-9 to=1600e-9
+meas tran low min v(foldn) from=$&start to=$&tstop
 if low < fold_low_v
   let fold_low_v = low
 end

@@ -67,12 +67,6 @@ class StepResponse(unittest.TestCase):
             dead = measure.dead_time(step, self.rate, self.tau, crossing, 1e-3)
             self.assertAlmostEqual(dead / self.dead, 1.0, places=3)
 
-    def test_settled_value_of_a_tail(self):
-        time = np.linspace(0, 12e-9, 1201)
-        value = 0.5 - 2e-3 * np.exp(-time / self.tau)
-        self.assertAlmostEqual(measure.settled_value(time, value, self.tau, 5e-9), 0.5, places=9)
-        self.assertNotAlmostEqual(measure.settled_value(time, value, 2 * self.tau, 5e-9), 0.5, places=5)
-
     def test_residual_never_crossing_fails(self):
         time = np.linspace(0, 10e-9, 100)
         with self.assertRaises(measure.MeasureError):
