@@ -8,6 +8,7 @@ import fnmatch
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -33,6 +34,7 @@ class Row:
     unit: str
     about: str
     corners: list
+    quantity: str = ""
     low: float = None
     high: float = None
     stretch: bool = False
@@ -131,7 +133,8 @@ def read_rows(config_path, root=ROOT):
             unknown = [corner for corner in spec.get("corners", []) if corner not in corners]
             if unknown:
                 raise DatasheetError(f"{config_path}: row {name} names unknown corners {unknown}")
-            rows.append(Row(name=name, bench=figure.split(".")[0], unit=spec.get("unit", ""), about=spec.get("about", name),
+            rows.append(Row(name=name, bench=figure.split(".")[0], quantity=figure.split(".")[1], unit=spec.get("unit", ""),
+                            about=spec.get("about", name),
                             corners=spec.get("corners", corners), low=spec.get("min"), high=spec.get("max"),
                             stretch=spec.get("stretch", False), samples=spec.get("samples", 0), own=own))
     return rows, corners
@@ -297,7 +300,7 @@ def status_text(row, report, reason):
     return {"pass": "met", "fail": "missed", "error": "could not run", "open": "pending"}.get(report.statuses.get(row.name), "not judged")
 
 
-def row_table(rows, corners, values, report, pending, config_name, ran=None):
+def row_table(rows, corners, values, report, pending, config_name, ran=None, bounds=None):
     """Markdown lines of the results table and the reasons of its pending rows; ran lists the benches that ran, where known."""
     known = {row.name for row in rows}
     strangers = sorted({value.row for value in values} - known)
@@ -318,7 +321,11 @@ def row_table(rows, corners, values, report, pending, config_name, ran=None):
                 continue
             cell = summarize(row, [value for value in values if value.row == row.name and value.corner == corner])
             netlists |= cell.netlists
-            cells.append("not run" if ran is not None and (row.bench, corner) not in ran else cell.text)
+            if ran is not None and (row.bench, corner) not in ran:
+                cell.text = "not run"
+            elif cell.text == "none" and bounds:
+                cell.text = bounds.get((row.bench, corner, row.quantity), "none")
+            cells.append(cell.text)
         reason = pending_reason(pending, config_name, row.name)
         status = status_text(row, report, reason)
         if reason is not None:
@@ -636,6 +643,23 @@ def describe_run(run, report, commit):
     return f"the sign-off run in {run} on commit {commit}, verdict {report.verdict}, report of {report.date}"
 
 
+def sweep_bounds(run, corners):
+    """{(bench, corner, quantity): "above X" or "below X"} from figures that a bench prints as NAME_above_UNIT where
+    a crossing lies outside its sweep."""
+    bounds = {}
+    pattern = re.compile(r"^(\w+?)_(above|below)_(\w+?)\s*=\s*(\S+)\s*$", re.M)
+    for bench, corner in benches_run(run, corners):
+        for log in ("command.log", "run.log"):
+            path = run / "spec" / bench / corner / log
+            text = path.read_text(errors="replace") if path.is_file() else ""
+            for name, side, unit, number in pattern.findall(text):
+                try:
+                    bounds[(bench, corner, f"{name}_{unit}")] = f"{side} {fmt(float(number))}"
+                except ValueError:
+                    raise DatasheetError(f"{path}: {name}_{side}_{unit} = {number!r} is not a number") from None
+    return bounds
+
+
 def benches_run(run, corners):
     """{(bench, corner)} that have a run folder, named CORNER or CORNER_more."""
     return {(bench.name, corner) for bench in (run / "spec").iterdir() if bench.is_dir()
@@ -663,7 +687,7 @@ def compose(run, out, staging, config, pending_path, commit, root):
     pending = read_pending(pending_path)
     config_name = read_toml(config).get("name", Path(config).stem)
     ran = benches_run(run, corners)
-    table, reasons = row_table(rows, corners, values, report, pending, config_name, ran)
+    table, reasons = row_table(rows, corners, values, report, pending, config_name, ran, sweep_bounds(run, corners))
     cells = extracted_cells(run)
     run_words = describe_run(run, report, commit)
     plotter = Plotter(staging, f"doc/datasheet.py from {run}, commit {commit}, {report.date}"
@@ -681,6 +705,8 @@ def compose(run, out, staging, config, pending_path, commit, root):
         f"mismatch samples where the row has them. The column from says whether the figures come from the model, "
         f"the schematic or an extracted layout. Schematic figures come from transistor benches that hold at least one "
         f"leaf without a layout. In this run {netlist_words(cells)}. "
+        f"Where a swept figure crosses its bound outside the sweep, the figure is the sweep's end named as a bound "
+        f"(above or below). "
         f"Rows marked own are the project's own, beyond the specification. The noise row runs at 85 C at every corner. "
         f"Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.71 V and 0 C with resistors and "
         f"capacitors high, ff_hot is fast at 1.89 V and 85 C with resistors and capacitors low.", "",

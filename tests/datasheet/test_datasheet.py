@@ -80,6 +80,19 @@ class Table(unittest.TestCase):
         self.assertEqual(list(found), ["tt"])
         self.assertEqual(why, "the model bench wrote no hold_step.csv at ss_cold, ff_hot")
 
+    def test_crossing_outside_the_sweep_reads_as_a_bound(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder)
+            for corner, text in (("tt", "critical_charge_above_pc = 1\n"), ("ss_cold", "critical_charge_below_pc = 0.01\n")):
+                (run / "spec" / "model" / corner).mkdir(parents=True)
+                (run / "spec" / "model" / corner / "command.log").write_text("model: sweep\n" + text)
+            bounds = datasheet.sweep_bounds(run, CORNERS)
+            self.assertEqual(bounds, {("model", "tt", "critical_charge_pc"): "above 1",
+                                      ("model", "ss_cold", "critical_charge_pc"): "below 0.0100"})
+            (run / "spec" / "model" / "tt" / "command.log").write_text("critical_charge_above_pc = one\n")
+            with self.assertRaisesRegex(datasheet.DatasheetError, "not a number"):
+                datasheet.sweep_bounds(run, CORNERS)
+
     def test_own_rows_follow_the_included_rows(self):
         rows, corners = datasheet.read_rows(CASE / "case.toml")
         self.assertEqual(corners, CORNERS)
