@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BINARY = ROOT / "build" / "model" / "haush_model_bench"
-PARAMETERS = ROOT / "tests" / "cases" / "model_tt.params"
+PARAMETERS = ROOT / "tests" / "cases" / "model_round.params"
 
 
 def read_parameters(path):
