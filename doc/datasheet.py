@@ -454,7 +454,7 @@ def plot_settling(plotter, paths, source):
 
 
 def plot_strikes(plotter, paths, source):
-    from matplotlib.ticker import FuncFormatter, NullFormatter
+    from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
     figure, axes = plotter.figure(2, height=3.8)
     tables = {corner: read_table(path, ["charge_pc", "struck_error_mv", "next_error_mv"], words=["source"])
               for corner, path in paths.items()}
@@ -478,8 +478,9 @@ def plot_strikes(plotter, paths, source):
         axis.grid(color="0.92", which="both")
         axis.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
         axis.yaxis.set_minor_formatter(NullFormatter())
+    axes[0].yaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
     axes[1].xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
-    axes[0].legend(loc="upper left", ncol=3)
+    axes[0].legend(loc="lower left", bbox_to_anchor=(0, 1), ncol=4, frameon=False)
     axes[1].set_xlabel("charge on one sister's floating node (pC)")
     return plotter.save(figure, "datasheet_strikes.png", source)
 
