@@ -112,12 +112,16 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from None
 
 
-def read_rows(config_path, root=ROOT):
-    """Rows of the configuration in order: those of its included files first, then its own."""
+def config_parts(config_path, root=ROOT):
+    """[(table, own)] of the files that an included configuration is made of, the included ones first."""
     config = read_toml(config_path)
     includes = config.get("include", [])
-    parts = [(read_toml(root / name), False) for name in ([includes] if isinstance(includes, str) else includes)]
-    parts.append((config, True))
+    return [(read_toml(root / name), False) for name in ([includes] if isinstance(includes, str) else includes)] + [(config, True)]
+
+
+def read_rows(config_path, root=ROOT):
+    """Rows of the configuration in order: those of its included files first, then its own."""
+    parts = config_parts(config_path, root)
     corners = [corner["name"] for part, _ in parts for corner in part.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{config_path}: no [[corner]] in the configuration or its includes")
@@ -636,6 +640,17 @@ SPECTRUM_TEXT = ("The model's output spectrum for 8192 samples of a sine near 1 
                  "and one strike per thousand samples, showing the highest bin of each group of 16.")
 
 
+def corner_words(config_path, root=ROOT):
+    words = []
+    for corner in [corner for part, _ in config_parts(config_path, root) for corner in part.get("corner", [])]:
+        passives = f" with resistors {corner['res']} and capacitors {corner['cap']}" if "res" in corner and "cap" in corner else ""
+        try:
+            words.append(f"{corner['name']} ({corner['process']} devices at {corner['vdd']:g} V and {corner['temp']:g} C{passives})")
+        except KeyError as missing:
+            raise DatasheetError(f"{config_path}: a [[corner]] has no {missing}") from None
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
 def describe_run(run, report, commit):
     if report.verdict == ASSEMBLED:
         parts = ", ".join(report.assembled_from)
@@ -706,11 +721,10 @@ def compose(run, out, staging, config, pending_path, commit, root):
         f"mismatch samples where the row has them. The column from says whether the figures come from the model, "
         f"the schematic or an extracted layout. Schematic figures come from transistor benches that hold at least one "
         f"leaf without a layout. In this run {netlist_words(cells)}. "
-        f"Where a swept figure crosses its bound outside the sweep, the figure is the sweep's end named as a bound "
+        f"Where a swept figure's crossing lies outside its sweep, the table gives the end of the sweep as a bound "
         f"(above or below). "
         f"Rows marked own are the project's own, beyond the specification. The noise row runs at 85 C at every corner. "
-        f"Corners: tt is typical at 1.8 V and 27 C, ss_cold is slow at 1.71 V and 0 C with resistors and "
-        f"capacitors high, ff_hot is fast at 1.89 V and 85 C with resistors and capacitors low.", "",
+        f"The corners are {corner_words(config, root)}.", "",
         *table, ""]
     if reasons:
         lines += ["Open rows, each still run and printed:", ""]

@@ -70,6 +70,11 @@ class Table(unittest.TestCase):
             self.assertEqual(datasheet.benches_run(Path(folder), CORNERS),
                              {("hold", "tt"), ("hold", "ss_cold"), ("offset", "ff_hot"), ("strike_loops", "tt")})
 
+    def test_corners_are_described_from_the_configuration(self):
+        self.assertEqual(datasheet.corner_words(CASE / "case.toml"),
+                         "tt (tt devices at 1.8 V and 27 C), ss_cold (ss devices at 1.71 V and 0 C with resistors high "
+                         "and capacitors high) and ff_hot (ff devices at 1.89 V and 85 C)")
+
     def test_curve_names_the_corners_it_lacks(self):
         with tempfile.TemporaryDirectory() as folder:
             run = Path(folder)

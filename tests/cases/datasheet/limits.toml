@@ -13,6 +13,8 @@ name = "ss_cold"
 process = "ss"
 vdd = 1.71
 temp = 0
+res = "high"
+cap = "high"
 
 [[corner]]
 name = "ff_hot"
