@@ -38,11 +38,11 @@ TABLE_CHARGES = [0.05, 0.2, 0.5, 1.0]
 CHECK_CHARGES = [0.1, 0.7]
 EARLY_TIMES = [20e-9, 35e-9]
 
-# The dead time is anchored at the block's residual at the read time where that
-# is 1 mV or more, and otherwise where the residual last exceeds 1 mV, because
-# below about 1 mV the block's residual rings and tails off in ways that one
-# pole does not follow.
-ANCHOR_LEVEL = 1e-3
+# The hold equation is fitted to the block's steps from 5 ns before ph2 rises,
+# where the input switches' kick has begun to move the output, to the read time.
+STEP_SIZES = [0.25, 0.5, 1.0]
+FIT_FROM = -5e-9
+FIT_EVERY = 0.5e-9
 
 # early window
 EARLY_LOW = 1e-3
@@ -106,7 +106,6 @@ def run_decks(env, jobs):
 
 def block_parameters(env, outputs):
     folder, text = outputs["switch"]
-    switch = measure.read_values(text, ["r_on", "switch_delay"])
     resistances = [float(value) for value in re.findall(r"^r_on = (\S+)", text, re.MULTILINE)]
     if len(resistances) != 3:
         raise BenchError("the switch deck gave no resistance at each of three levels")
@@ -121,10 +120,9 @@ def block_parameters(env, outputs):
     c_p = 2 * loop["c_top"]
     c_in = loop["c_input"]
     beta = c_s / (c_s + c_p + c_in)
-    tau = 1 / (2 * math.pi * loop["loop_3db"])
 
     folder, text = outputs["ota_step"]
-    slewing = step_parameters(folder / "ota_step.dat", tau)
+    hold_fit = step_parameters(folder / "ota_step.dat", loop["loop_3db"])
 
     parameters = {
         "c_s": c_s,
@@ -134,7 +132,6 @@ def block_parameters(env, outputs):
         "input_cm": 0.9,
         "period": CYCLE,
         "hold_time": HOLD - READ_BEFORE_END,
-        "switch_delay": switch["switch_delay"],
         # the two sisters of a side in parallel
         "r_on_low": resistances[0] / 2,
         "r_on_mid": resistances[1] / 2,
@@ -142,15 +139,20 @@ def block_parameters(env, outputs):
         "v_in_low": 0.4,
         "v_in_mid": 0.9,
         "v_in_high": 1.4,
-        "slew_up": slewing["slew_up"],
-        "slew_down": slewing["slew_down"],
-        "f_u": loop["loop_3db"] / beta,
-        "dead_step_1": 0.25,
-        "dead_step_2": 0.5,
-        "dead_step_3": 1.0,
-        "dead_time_1": slewing["dead_time_1"],
-        "dead_time_2": slewing["dead_time_2"],
-        "dead_time_3": slewing["dead_time_3"],
+        "slew_up": hold_fit["slew_up"],
+        "slew_down": hold_fit["slew_down"],
+        "f_u": hold_fit["f_loop"] / beta,
+        "f_second": hold_fit["f_second"],
+        "tail_time": hold_fit["tail_time"],
+        "step_size_1": STEP_SIZES[0],
+        "step_size_2": STEP_SIZES[1],
+        "step_size_3": STEP_SIZES[2],
+        "head_1": hold_fit["head_1"],
+        "head_2": hold_fit["head_2"],
+        "head_3": hold_fit["head_3"],
+        "tail_1": hold_fit["tail_1"],
+        "tail_2": hold_fit["tail_2"],
+        "tail_3": hold_fit["tail_3"],
         "gain_low": loop["gain_low"],
         "gain_mid": loop["gain_mid"],
         "gain_high": loop["gain_high"],
@@ -170,41 +172,32 @@ def block_parameters(env, outputs):
         "comp_offset": loop["preamp_offset"] / loop["preamp_gain"],
         "comp_noise": loop["preamp_noise"] / loop["preamp_gain"],
     }
-    return parameters, slewing
+    return parameters, loop["loop_3db"]
 
 
-def step_parameters(path, tau):
-    """Slew rates and dead times from the closed-loop steps of ota_step, whose
-    holds last twice the normal one."""
+def step_parameters(path, loop_3db):
+    """The hold equation fitted to the closed-loop steps of ota_step, whose holds
+    last twice the normal one, each against its value at the end of that hold."""
     time, value = measure.read_waveform(path)
-    read = HOLD - READ_BEFORE_END
-    found = {}
+    times = np.arange(FIT_FROM, HOLD - READ_BEFORE_END + FIT_EVERY / 2, FIT_EVERY)
+    steps, residuals = [], []
     for cycle, step in STEP_CYCLES.items():
-        # the bottom plates flip halfway up the bench's 0.3 ns edge
-        start = cycle * BLOCK_CYCLE + HOLD_START + 0.15e-9
-        held_time, held = measure.hold_window(time, value, start, 2 * HOLD - READ_BEFORE_END - 0.15e-9)
-        held = held - held[0]
-        found[step] = (held_time, held, held[-1])
-    up_time, up, up_final = found[1.0]
-    down_time, down, down_final = found[-1.0]
-    slewing = {
-        "slew_up": measure.slew_rate(up_time, up, up_final),
-        "slew_down": measure.slew_rate(down_time, down, down_final),
-    }
-    for index, size in enumerate([0.25, 0.5, 1.0], start=1):
-        dead = []
-        for step in (size, -size):
-            held_time, held, final = found[step]
-            rate = slewing["slew_up"] if step > 0 else slewing["slew_down"]
-            residual = final - held
-            level = abs(float(np.interp(read - 0.15e-9, held_time, residual)))
-            crossing_time = read - 0.15e-9
-            if level < ANCHOR_LEVEL:
-                level = ANCHOR_LEVEL
-                crossing_time = measure.last_time_above(held_time, residual, level)
-            dead.append(measure.dead_time(final, rate, tau, crossing_time, level))
-        slewing[f"dead_time_{index}"] = sum(dead) / 2
-    return slewing
+        start = cycle * BLOCK_CYCLE + HOLD_START
+        if time[-1] < start + 2 * HOLD - READ_BEFORE_END:
+            raise BenchError("the step block's waveform ends before its last step has settled")
+        final = np.interp(start + 2 * HOLD - READ_BEFORE_END, time, value)
+        steps.append(step)
+        residuals.append(final - np.interp(start + times, time, value))
+
+        # slew rate of the full-scale step, to start the fit from
+        if step == 1.0:
+            window_time, window = measure.hold_window(time, value, start + FIT_FROM, HOLD)
+            guess = measure.slew_rate(window_time, window - window[0], final - window[0])
+
+    fitted, mismatch = measure.fit_hold(steps, times, np.column_stack(residuals), STEP_SIZES, guess, loop_3db)
+    print(f"model: hold equation fitted to the step block with an rms mismatch of {mismatch:.3f} "
+          f"(arcsinh of the residual over {1e3 * measure.FIT_SCALE:g} mV)")
+    return fitted
 
 
 def strike_parameters(held_plain, held_struck):
@@ -278,7 +271,7 @@ def say(name, value):
 def blocks_bench(env):
     outputs = run_decks(env, [("ota_step.spice", "ota_step", None), ("ota_loop.spice", "ota_loop", None),
                               ("switch.spice", "switch", None)])
-    parameters, slewing = block_parameters(env, outputs)
+    parameters, loop_3db = block_parameters(env, outputs)
     for number, charge in enumerate(TABLE_CHARGES, start=1):
         parameters[f"strike_charge_{number}"] = charge
         parameters[f"strike_struck_{number}"] = 0.0
@@ -288,18 +281,20 @@ def blocks_bench(env):
         f"haush_model parameters at {env['SIGNOFF_CORNER']}, written by model/haush_bench.py blocks",
         "from its block simulations; this bench runs no strikes, so the strike table is zero"])
     errors, longer = model_hold_error(folder / "model", parameters)
-    report_parameters(parameters)
+    report_parameters(parameters, loop_3db)
     say("hold_error_mv", 1e3 * np.max(np.abs(errors)))
     return 0
 
 
-def report_parameters(parameters):
+def report_parameters(parameters, loop_3db):
     beta = parameters["c_s"] / (parameters["c_s"] + parameters["c_p"] + parameters["c_in"])
-    print(f"model: beta {beta:.4f}, f_u {parameters['f_u'] / 1e6:.1f} MHz, "
+    print(f"model: beta {beta:.4f}, f_u {parameters['f_u'] / 1e6:.1f} MHz from the steps "
+          f"({loop_3db / beta / 1e6:.1f} MHz small-signal), second pole {parameters['f_second'] / 1e6:.0f} MHz, "
           f"slew {parameters['slew_up'] / 1e6:.1f} / {parameters['slew_down'] / 1e6:.1f} V/us, "
-          f"dead time {parameters['dead_time_1'] * 1e9:.2f} / {parameters['dead_time_2'] * 1e9:.2f} / "
-          f"{parameters['dead_time_3'] * 1e9:.2f} ns at 0.25 / 0.5 / 1 V, "
-          f"switch delay {parameters['switch_delay'] * 1e9:.2f} ns")
+          f"head start {parameters['head_1'] * 1e9:.2f} / {parameters['head_2'] * 1e9:.2f} / "
+          f"{parameters['head_3'] * 1e9:.2f} ns and tail {1e3 * parameters['tail_1']:.2f} / "
+          f"{1e3 * parameters['tail_2']:.2f} / {1e3 * parameters['tail_3']:.2f} mV at 0.25 / 0.5 / 1 V, "
+          f"tail time {parameters['tail_time'] * 1e9:.1f} ns")
 
 
 def full_bench(env):
@@ -308,7 +303,7 @@ def full_bench(env):
         ("hold_compare.spice", "transistors_plain", 0), ("hold_compare.spice", "transistors_struck", 1),
         ("ota_step.spice", "ota_step", None), ("hold_compare.spice", "transistors_long", 2),
         ("ota_loop.spice", "ota_loop", None), ("switch.spice", "switch", None)])
-    parameters, slewing = block_parameters(env, outputs)
+    parameters, loop_3db = block_parameters(env, outputs)
 
     plain_folder, plain_text = outputs["transistors_plain"]
     held_plain = held_values(plain_folder, CYCLE, len(PATTERN))
@@ -326,7 +321,7 @@ def full_bench(env):
     write_parameters(folder / "model.params", parameters, [
         f"haush_model parameters at {env['SIGNOFF_CORNER']}, written by model/haush_bench.py full",
         "from its block simulations and the strike table of the transistor hold configuration"])
-    report_parameters(parameters)
+    report_parameters(parameters, loop_3db)
     model_folder = folder / "model"
 
     # hold error against the transistors'

@@ -2,8 +2,9 @@
 
 // Real-number model of haush_sh with its calibration path, one sample per clock
 // period. On each falling clk edge it takes the input sampled in this period,
-// settles the flip-around hold for hold_time (slewing, dead time, then one
-// pole towards the finite-gain value), and adds sampled noise, the trimmed
+// settles the flip-around hold for hold_time (a slewing loop with a second pole
+// and the folding nodes' slow recovery, towards the finite-gain value), and adds
+// sampled noise, the trimmed
 // offset and any strike. While cal is high the inputs are shorted and the latch
 // decides the sign of the integrated residual; trim is read on the same edge.
 module haush_model (
@@ -21,14 +22,15 @@ module haush_model (
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real PI = 3.141592653589793;
+  localparam real HOLD_STEP = 50e-12;
 
   // parameters of the block simulations, by name
   real parameter_value[string];
   string parameter_names[$] = '{
-      "c_s", "c_p", "c_in", "temperature", "input_cm", "period", "hold_time", "switch_delay",
+      "c_s", "c_p", "c_in", "temperature", "input_cm", "period", "hold_time",
       "r_on_low", "r_on_mid", "r_on_high", "v_in_low", "v_in_mid", "v_in_high",
-      "slew_up", "slew_down", "f_u",
-      "dead_step_1", "dead_step_2", "dead_step_3", "dead_time_1", "dead_time_2", "dead_time_3",
+      "slew_up", "slew_down", "f_u", "f_second", "tail_time",
+      "step_size_1", "step_size_2", "step_size_3", "head_1", "head_2", "head_3", "tail_1", "tail_2", "tail_3",
       "gain_low", "gain_mid", "gain_high", "out_low", "out_mid", "out_high",
       "ota_noise", "output_limit",
       "trim_level_0", "trim_level_16", "trim_level_31", "trim_lsb",
@@ -38,7 +40,7 @@ module haush_model (
       "strike_next_1", "strike_next_2", "strike_next_3", "strike_next_4"
   };
 
-  real beta, tau_settle, ktc_noise;
+  real beta, omega_loop, ktc_noise;
   real vin_before;
   real next_error;
   longint unsigned random_state;
@@ -161,28 +163,53 @@ module haush_model (
     return level;
   endfunction
 
-  function automatic real dead_time(input real change);
-    real magnitude;
-    magnitude = change < 0.0 ? -change : change;
-    if (magnitude <= get("dead_step_1")) return get("dead_time_1") * magnitude / get("dead_step_1");
-    return three_point(magnitude, get("dead_step_1"), get("dead_step_2"), get("dead_step_3"),
-                       get("dead_time_1"), get("dead_time_2"), get("dead_time_3"));
+  // head start and slow tail of a step, between the measured sizes
+  function automatic real head(input real magnitude);
+    if (magnitude <= get("step_size_1")) return get("head_1");
+    return three_point(magnitude, get("step_size_1"), get("step_size_2"), get("step_size_3"),
+                       get("head_1"), get("head_2"), get("head_3"));
   endfunction
 
-  // Residual of a hold that starts from the shorted outputs, t after the hold begins
+  function automatic real tail(input real magnitude);
+    if (magnitude <= get("step_size_1")) return get("tail_1") * magnitude / get("step_size_1");
+    return three_point(magnitude, get("step_size_1"), get("step_size_2"), get("step_size_3"),
+                       get("tail_1"), get("tail_2"), get("tail_3"));
+  endfunction
+
+  function automatic real hyperbolic_tangent(input real x);
+    real square;
+    if (x > 20.0) return 1.0;
+    if (x < -20.0) return -1.0;
+    square = $exp(2.0 * x);
+    return (square - 1.0) / (square + 1.0);
+  endfunction
+
+  // Residual of a hold that starts from the shorted outputs, time_held after
+  // ph2 rises. The output moves at slew * tanh(omega_loop * x / slew), where x
+  // follows the residual through the second pole, from head before ph2 rises,
+  // because the input switches' kick at the fall of ph1 releases the loop early.
+  // The folding nodes' recovery adds tail * exp(-t / tail_time). The step and the
+  // interpolation match measure.hold_residuals, which fits the same equation.
   function automatic real residual(input real target, input real time_held);
-    real magnitude, rate, linear_edge, slewing, since;
+    real magnitude, rate, follow, moved, filtered, previous, since, slow;
+    int count;
+    if (target == 0.0) return 0.0;
     magnitude = target < 0.0 ? -target : target;
-    rate = target >= 0.0 ? get("slew_up") : get("slew_down");
-    since = time_held - get("switch_delay");
-    if (since <= 0.0) return target;
-    linear_edge = rate * tau_settle;
-    slewing = magnitude > linear_edge ? (magnitude - linear_edge) / rate : 0.0;
-    if (since < slewing) return target - (target >= 0.0 ? rate * since : -rate * since);
-    if (magnitude > linear_edge) magnitude = linear_edge;
-    since = since - slewing - dead_time(target);
-    if (since <= 0.0) return target >= 0.0 ? magnitude : -magnitude;
-    return (target >= 0.0 ? magnitude : -magnitude) * $exp(-since / tau_settle);
+    rate = target > 0.0 ? get("slew_up") : get("slew_down");
+    follow = 1.0 - $exp(-2.0 * PI * get("f_second") * HOLD_STEP);
+    since = time_held + head(magnitude);
+    moved = 0.0;
+    filtered = magnitude;
+    previous = 0.0;
+    count = since > 0.0 ? int'($floor(since / HOLD_STEP)) : -1;
+    for (int index = 0; index <= count; index++) begin
+      previous = moved;
+      filtered = filtered + follow * (magnitude - moved - filtered);
+      moved = moved + HOLD_STEP * rate * hyperbolic_tangent(omega_loop * filtered / rate);
+    end
+    if (count >= 0) moved = previous + (moved - previous) * (since / HOLD_STEP - real'(count));
+    slow = tail(magnitude) * $exp(-(time_held > 0.0 ? time_held : 0.0) / get("tail_time"));
+    return (target > 0.0 ? 1.0 : -1.0) * (magnitude - moved + slow);
   endfunction
 
   // offset and trim
@@ -219,7 +246,7 @@ module haush_model (
     read_parameters(path);
     random_state = seed;
     beta = get("c_s") / (get("c_s") + get("c_p") + get("c_in"));
-    tau_settle = 1.0 / (2.0 * PI * beta * get("f_u"));
+    omega_loop = 2.0 * PI * beta * get("f_u");
     ktc_noise = $sqrt(2.0 * BOLTZMANN * get("temperature") / get("c_s"));
     vin_before = 0.0;
     next_error = 0.0;

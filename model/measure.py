@@ -4,7 +4,7 @@ import math
 import re
 
 import numpy as np
-from scipy import interpolate
+from scipy import interpolate, optimize
 
 
 class MeasureError(Exception):
@@ -65,40 +65,101 @@ def slew_rate(time, value, final, low=0.2, high=0.5):
     return abs(rate)
 
 
-def last_time_above(time, residual, level):
-    """The last time at which the residual's size is at or above level."""
-    above = np.nonzero(np.abs(residual) >= level)[0]
-    if len(above) == 0:
-        raise MeasureError(f"the residual never reaches {level:g} V")
-    index = above[-1]
-    if index + 1 >= len(time):
-        raise MeasureError(f"the residual stays above {level:g} V to the end")
-    before, after = abs(residual[index]), abs(residual[index + 1])
-    share = (before - level) / (before - after)
-    return time[index] + share * (time[index + 1] - time[index])
+# hold equation, as haush_model integrates it
+HOLD_STEP = 50e-12
 
 
-def dead_time(step, rate, tau, crossing_time, level):
-    """Dead time that makes slewing plus one pole cross level at crossing_time."""
-    size = abs(step)
-    edge = rate * tau
-    slewing = max(size - edge, 0.0) / rate
-    start = min(size, edge)
-    return crossing_time - slewing - tau * math.log(start / level)
+def hold_residuals(steps, slew_up, slew_down, f_loop, f_second, heads, tails, tail_time, times):
+    """Residuals of holds of the given steps at times from the rise of ph2, one
+    column a step. The output moves at slew * tanh(omega_loop * x / slew), x follows
+    the residual through the second pole, the motion starts head before ph2 and
+    the folding nodes' recovery adds tail * exp(-t / tail_time)."""
+    steps = np.asarray(steps, dtype=float)
+    heads = np.asarray(heads, dtype=float)
+    tails = np.asarray(tails, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if not (len(steps) == len(heads) == len(tails)) or len(times) == 0 or np.any(np.diff(times) <= 0):
+        raise MeasureError("the hold equation needs one head and tail per step and rising times")
+    if min(slew_up, slew_down, f_loop, f_second, tail_time) <= 0 or np.any(steps == 0):
+        raise MeasureError("the hold equation needs positive rates and nonzero steps")
+    slews = np.where(steps > 0, slew_up, slew_down)[None, :]
+    return _hold_batch(steps, slews, np.array([f_loop]), np.array([f_second]), heads[None, :], tails[None, :],
+                       np.array([tail_time]), times)[0]
 
 
-def model_residual(step, rate, tau, dead, since):
-    """Residual of slewing, dead time and one pole, since the hold began."""
-    size = abs(step)
-    edge = rate * tau
-    slewing = max(size - edge, 0.0) / rate
-    if since < slewing:
-        return math.copysign(size - rate * since, step)
-    start = min(size, edge)
-    linear = since - slewing - dead
-    if linear <= 0:
-        return math.copysign(start, step)
-    return math.copysign(start * math.exp(-linear / tau), step)
+def _hold_batch(steps, slews, f_loops, f_seconds, heads, tails, tail_times, times):
+    """The hold equation for several parameter sets at once, a row each."""
+    sets, columns = heads.shape
+    size = np.broadcast_to(np.abs(steps), (sets, columns)).copy()
+    omega = (2 * math.pi * f_loops)[:, None]
+    follow = (1 - np.exp(-2 * math.pi * f_seconds * HOLD_STEP))[:, None]
+    count = int(math.ceil((times[-1] + max(np.max(heads), 0.0)) / HOLD_STEP)) + 2
+    moved = np.zeros((count, sets, columns))
+    filtered = size.copy()
+    for index in range(1, count):
+        filtered += follow * (size - moved[index - 1] - filtered)
+        moved[index] = moved[index - 1] + HOLD_STEP * slews * np.tanh(omega * filtered / slews)
+    residual = np.empty((sets, len(times), columns))
+    for row in range(sets):
+        for column in range(columns):
+            grid = -heads[row, column] + HOLD_STEP * np.arange(count)
+            residual[row, :, column] = size[row, column] - np.interp(times, grid, moved[:, row, column], left=0.0)
+    residual += tails[:, None, :] * np.exp(-np.clip(times, 0, None)[None, :, None] / tail_times[:, None, None])
+    return residual * np.sign(steps)[None, None, :]
+
+
+# Residuals are compared on a scale that is linear below 0.1 mV and logarithmic
+# above, so that the first tens of ns and the end of the hold weigh alike.
+FIT_SCALE = 1e-4
+FIT_ITERATIONS = 60
+
+
+def fit_hold(steps, times, residuals, sizes, slew_guess, f_guess):
+    """Hold equation fitted to measured residuals (a column a step) by least
+    squares, with heads and tails shared by the two signs of each size; the
+    fitted values and the rms mismatch on the fit's scale."""
+    steps = np.asarray(steps, dtype=float)
+    times = np.asarray(times, dtype=float)
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.shape != (len(times), len(steps)) or not np.all(np.isfinite(residuals)):
+        raise MeasureError("the residuals to fit are garbled")
+    if any(abs(step) not in sizes for step in steps) or np.any(np.diff(times) <= 0):
+        raise MeasureError("each step must have one of the sizes, and times must rise")
+    which = np.array([sizes.index(abs(step)) for step in steps])
+    count = len(sizes)
+    target = np.arcsinh(residuals / FIT_SCALE).ravel()
+
+    # values in MHz, V/us, ns and mV, so that they are of one order
+    def responses(values):
+        values = np.atleast_2d(values)
+        slews = np.where(steps > 0, values[:, [0]], values[:, [1]]) * 1e6
+        heads = values[:, 5 + which] * 1e-9
+        tails = values[:, 5 + count + which] * 1e-3
+        found = _hold_batch(steps, slews, values[:, 2] * 1e6, values[:, 3] * 1e6, heads, tails,
+                            values[:, 4] * 1e-9, times)
+        return np.arcsinh(found / FIT_SCALE).reshape(len(values), -1) - target
+
+    def jacobian(values):
+        shifts = 1e-4 * np.maximum(np.abs(values), 1.0)
+        shifted = values[None, :] + np.diag(shifts)
+        found = responses(np.vstack([values, shifted]))
+        return ((found[1:] - found[0]) / shifts[:, None]).T
+
+    start = np.array([slew_guess / 1e6, slew_guess / 1e6, 0.8 * f_guess / 1e6, 2.5 * f_guess / 1e6, 10.0]
+                     + [2.0] * count + [0.0] * count)
+    low = [0.2 * start[0], 0.2 * start[0], 0.1 * start[2], 0.3 * start[2], 1.0] + [-5.0] * count + [-300.0] * count
+    high = [5 * start[0], 5 * start[0], 5 * start[2], 50 * start[2], 100.0] + [15.0] * count + [300.0] * count
+    result = optimize.least_squares(lambda values: responses(values)[0], start, jac=jacobian, bounds=(low, high),
+                                    max_nfev=FIT_ITERATIONS)
+    if result.status < 0 or not np.all(np.isfinite(result.x)):
+        raise MeasureError(f"the hold equation could not be fitted: {result.message}")
+    values = result.x
+    fitted = {"slew_up": values[0] * 1e6, "slew_down": values[1] * 1e6, "f_loop": values[2] * 1e6,
+              "f_second": values[3] * 1e6, "tail_time": values[4] * 1e-9}
+    for index in range(count):
+        fitted[f"head_{index + 1}"] = values[5 + index] * 1e-9
+        fitted[f"tail_{index + 1}"] = values[5 + count + index] * 1e-3
+    return fitted, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
 def worst_ratio(model, transistor, low, high):

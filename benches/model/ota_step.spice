@@ -11,14 +11,12 @@ HAUSH model block: OTA slewing and recovery in closed loop with the hold load
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 
 * The OTA, its CMFB, bias and trim DAC run with their own drivers and the first
-* MDAC's load. Each side's two sampling capacitors go from their top-plate
-* switches and OTA inputs to one bottom plate, which a switch joins to the input
-* level in ph1 and another to the output in ph2, as the input and flip switches
-* do; the flip also shares the bottom plate's charge with the output at once.
-* The differential steps are 0.25, 0.5 and 1 V each way after two warm-up
-* cycles, with the CMFB preset through both. Each hold lasts twice the normal
-* one, so that every step shows its settled value, and the first 95 ns are
-* those of a normal hold.
+* MDAC's load, and the four sister paths with their bootstrapped input and flip
+* switches, so that the kick of the input switches at the fall of ph1 and the
+* folding nodes' recovery show in the steps. The differential steps are 0.25, 0.5
+* and 1 V each way after two warm-up cycles, with the CMFB preset through both.
+* Each hold lasts twice the normal one, so that every step shows its settled
+* value, and the first 95 ns are those of a normal hold.
 vdd vdd 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
@@ -33,31 +31,23 @@ xwtrim high low low low low foldp foldn ntrim low vdd 0 haush_trim_wires
 xloadp outp vcmo sample sample_b park vdd 0 mdac_load
 xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 
-* differential step of each cycle, and the bottom-plate switches at the side's
-* resistance of two sister switches in parallel
+* differential step of each cycle through the bench's 50 ohm per side
 vlevel level 0 pwl(0 0 {2*tcyc} 0 {2*tcyc+1n} 0.25 {3*tcyc} 0.25 {3*tcyc+1n} -0.25 {4*tcyc} -0.25
 + {4*tcyc+1n} 0.5 {5*tcyc} 0.5 {5*tcyc+1n} -0.5 {6*tcyc} -0.5 {6*tcyc+1n} 1 {7*tcyc} 1 {7*tcyc+1n} -1)
 binput_p input_p 0 v={0.9 + v(level) / 2}
 binput_n input_n 0 v={0.9 - v(level) / 2}
-.model bottom_switch sw vt={vdd / 2} vh=0 ron=50 roff=1e12
-strack_p input_p bottom_p ph1 0 bottom_switch
-strack_n input_n bottom_n ph1 0 bottom_switch
-sflip_p outp bottom_p ph2 0 bottom_switch
-sflip_n outn bottom_n ph2 0 bottom_switch
+rinput_p input_p vinp 50
+rinput_n input_n vinn 50
 
-* sister capacitors, top-plate switches and path wires
-xcpa inpa bottom_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcpb inpb bottom_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcna inna bottom_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcnb innb bottom_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xtpa vcmi p1e inpa 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtpb vcmi p1e inpb 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtna vcmi p1e inna 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtnb vcmi p1e innb 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xwpa bottom_p outp inpa vcmi 0 haush_path_wires
-xwpb bottom_p outp inpb vcmi 0 haush_path_wires
-xwna bottom_n outn inna vcmi 0 haush_path_wires
-xwnb bottom_n outn innb vcmi 0 haush_path_wires
+* sister paths and their wires
+xpa vinp outp inpa bpa vcmi p1 p1_b p1e p1e_b p2 p2_b vdd 0 haush_path
+xpb vinp outp inpb bpb vcmi p1 p1_b p1e p1e_b p2 p2_b vdd 0 haush_path
+xna vinn outn inna bna vcmi p1 p1_b p1e p1e_b p2 p2_b vdd 0 haush_path
+xnb vinn outn innb bnb vcmi p1 p1_b p1e p1e_b p2 p2_b vdd 0 haush_path
+xwpa vinp outp inpa vcmi 0 haush_path_wires
+xwpb vinp outp inpb vcmi 0 haush_path_wires
+xwna vinn outn inna vcmi 0 haush_path_wires
+xwnb vinn outn innb vcmi 0 haush_path_wires
 
 .control
 set num_threads=1

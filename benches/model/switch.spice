@@ -1,4 +1,4 @@
-HAUSH model block: input switch resistance and flip switch turn-on of one sister path
+HAUSH model block: input switch resistance of one sister path
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/include/references.spice
@@ -9,8 +9,7 @@ HAUSH model block: input switch resistance and flip switch turn-on of one sister
 
 * One sister in track and hold with its drivers. The input and output are stiff,
 * so the drop across the input switch is its own. A 20 uA test current drawn from
-* the bottom plate in the second track sets the resistance, and the first hold
-* shows when the flip switch joins the bottom plate to the output.
+* the bottom plate in the second track sets the resistance.
 .param level=0.9 itest=20u
 vdd vdd 0 {vdd}
 vlow low 0 0
@@ -29,7 +28,6 @@ save vin bottom
 let tend = 2 * 200e-9
 let tfirst = 100e-9 - 5e-9
 let tsecond = tfirst + 200e-9
-let hold_start = 105e-9
 foreach level 0.4 0.9 1.4
   alterparam level=$level
   reset
@@ -41,13 +39,6 @@ foreach level 0.4 0.9 1.4
   meas tran after find drop at=$&tsecond
   let r_on = (after - before) / 20e-6
   print r_on
-  if $level = 0.4
-    let midway = (0.4 + 0.85) / 2
-    let joined = 0
-    meas tran joined when v(bottom)=$&midway rise=1 from=$&hold_start
-    let switch_delay = joined - hold_start
-    print switch_delay
-  end
 end
 .endc
 .end

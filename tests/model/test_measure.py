@@ -44,39 +44,107 @@ class ReadValues(unittest.TestCase):
                 measure.read_waveform(pathlib.Path(folder) / "none.dat")
 
 
-def slewed_step(step, rate, tau, dead, length=90e-9, points=9001):
+def ramp(step, rate, length=90e-9, points=9001):
     time = np.linspace(0, length, points)
-    residual = np.array([measure.model_residual(step, rate, tau, dead, t) for t in time])
-    return time, step - residual
+    value = np.sign(step) * np.minimum(rate * time, 0.8 * abs(step))
+    return time, value
 
 
 class StepResponse(unittest.TestCase):
-    rate = 20e6
-    tau = 3e-9
-    dead = 5e-9
-
     def test_slew_rate_each_way(self):
-        for step in (1.0, -1.0):
-            time, value = slewed_step(step, self.rate, self.tau, self.dead)
-            self.assertAlmostEqual(measure.slew_rate(time, value, step) / self.rate, 1.0, places=3)
+        for step, rate in ((1.0, 20e6), (-1.0, 12e6)):
+            time, value = ramp(step, rate)
+            self.assertAlmostEqual(measure.slew_rate(time, value, step) / rate, 1.0, places=3)
 
-    def test_dead_time_recovered(self):
-        for step in (0.25, -0.5, 1.0):
-            time, value = slewed_step(step, self.rate, self.tau, self.dead)
-            crossing = measure.last_time_above(time, step - value, 1e-3)
-            dead = measure.dead_time(step, self.rate, self.tau, crossing, 1e-3)
-            self.assertAlmostEqual(dead / self.dead, 1.0, places=3)
-
-    def test_residual_never_crossing_fails(self):
-        time = np.linspace(0, 10e-9, 100)
+    def test_step_that_never_slews_fails(self):
+        time = np.linspace(0, 90e-9, 901)
         with self.assertRaises(measure.MeasureError):
-            measure.last_time_above(time, np.full(100, 1e-4), 1e-3)
-        with self.assertRaises(measure.MeasureError):
-            measure.last_time_above(time, np.full(100, 1e-2), 1e-3)
+            measure.slew_rate(time, np.full(901, 0.1), 1.0)
 
-    def test_model_residual_sign(self):
-        self.assertGreater(measure.model_residual(0.5, self.rate, self.tau, self.dead, 10e-9), 0)
-        self.assertLess(measure.model_residual(-0.5, self.rate, self.tau, self.dead, 10e-9), 0)
+
+def one_hold(step, time, slew_up=20e6, slew_down=20e6, f_loop=20e6, f_second=1e12, head=0.0, tail=0.0,
+             tail_time=10e-9):
+    found = measure.hold_residuals([step], slew_up, slew_down, f_loop, f_second, [head], [tail], tail_time,
+                                   np.array([time]))
+    return float(found[0, 0])
+
+
+class HoldEquation(unittest.TestCase):
+    def test_small_step_settles_with_one_pole(self):
+        expected = 1e-3 * math.exp(-2 * math.pi * 20e6 * 20e-9)
+        self.assertAlmostEqual(one_hold(1e-3, 20e-9) / expected, 1.0, delta=0.01)
+        self.assertAlmostEqual(one_hold(-1e-3, 20e-9) / -expected, 1.0, delta=0.01)
+
+    def test_large_step_slews_at_its_own_rate(self):
+        self.assertAlmostEqual(one_hold(1.0, 10e-9, slew_up=20e6, slew_down=10e6, f_loop=1e9, head=2e-9),
+                               1.0 - 20e6 * 12e-9, places=6)
+        self.assertAlmostEqual(one_hold(-1.0, 10e-9, slew_up=20e6, slew_down=10e6, f_loop=1e9, head=2e-9),
+                               -(1.0 - 10e6 * 12e-9), places=6)
+
+    def test_second_pole_rings(self):
+        omega, second = 2 * math.pi * 20e6, 2 * math.pi * 40e6
+        roots = np.roots([1, second, second * omega])
+        # r'' + second r' + second omega r = 0 with r(0) = 1 mV and r'(0) = -omega r(0)
+        weights = np.linalg.solve([[1, 1], roots], [1e-3, -omega * 1e-3])
+        for time in (15e-9, 30e-9):
+            expected = float(np.real(np.sum(weights * np.exp(roots * time))))
+            found = one_hold(1e-3, time, f_second=40e6)
+            self.assertAlmostEqual(found, expected, delta=0.03 * 1e-3)
+        self.assertLess(one_hold(1e-3, 30e-9, f_second=40e6), 0.0)
+
+    def test_head_start_and_tail(self):
+        self.assertAlmostEqual(one_hold(0.5, 10e-9, head=3e-9), one_hold(0.5, 13e-9), places=9)
+        settled = one_hold(0.5, 60e-9, f_loop=200e6, tail=2e-3)
+        self.assertAlmostEqual(settled, 2e-3 * math.exp(-6), places=9)
+        self.assertAlmostEqual(one_hold(-0.5, 60e-9, f_loop=200e6, tail=2e-3), -settled, places=9)
+
+    def test_garbled_equation_fails(self):
+        times = np.array([1e-9, 2e-9])
+        with self.assertRaises(measure.MeasureError):
+            measure.hold_residuals([0.5, -0.5], 20e6, 20e6, 20e6, 1e9, [0.0], [0.0, 0.0], 10e-9, times)
+        with self.assertRaises(measure.MeasureError):
+            measure.hold_residuals([0.5], -20e6, 20e6, 20e6, 1e9, [0.0], [0.0], 10e-9, times)
+        with self.assertRaises(measure.MeasureError):
+            measure.hold_residuals([0.0], 20e6, 20e6, 20e6, 1e9, [0.0], [0.0], 10e-9, times)
+
+
+class HoldFit(unittest.TestCase):
+    steps = [0.25, -0.25, 0.5, -0.5, 1.0, -1.0]
+    sizes = [0.25, 0.5, 1.0]
+    times = np.arange(-5e-9, 90e-9, 1e-9)
+    known = {"slew_up": 22e6, "slew_down": 16e6, "f_loop": 40e6, "f_second": 100e6, "tail_time": 12e-9,
+             "head_1": 1e-9, "head_2": 2.5e-9, "head_3": 5e-9, "tail_1": 0.5e-3, "tail_2": 2e-3, "tail_3": 6e-3}
+
+    def residuals(self, known):
+        which = [self.sizes.index(abs(step)) + 1 for step in self.steps]
+        return measure.hold_residuals(self.steps, known["slew_up"], known["slew_down"], known["f_loop"],
+                                      known["f_second"], [known[f"head_{size}"] for size in which],
+                                      [known[f"tail_{size}"] for size in which], known["tail_time"], self.times)
+
+    def test_recovers_known_values(self):
+        fitted, mismatch = measure.fit_hold(self.steps, self.times, self.residuals(self.known), self.sizes,
+                                            20e6, 50e6)
+        self.assertLess(mismatch, 0.05)
+        for name in ("slew_up", "slew_down", "f_loop", "f_second", "tail_time"):
+            self.assertAlmostEqual(fitted[name] / self.known[name], 1.0, delta=0.05, msg=name)
+        for name in ("tail_2", "tail_3"):
+            self.assertAlmostEqual(fitted[name] / self.known[name], 1.0, delta=0.1, msg=name)
+
+    def test_slew_rates_keep_their_sides(self):
+        swapped = dict(self.known, slew_up=16e6, slew_down=22e6)
+        fitted, _ = measure.fit_hold(self.steps, self.times, self.residuals(swapped), self.sizes, 20e6, 50e6)
+        self.assertAlmostEqual(fitted["slew_up"] / 16e6, 1.0, delta=0.05)
+        self.assertAlmostEqual(fitted["slew_down"] / 22e6, 1.0, delta=0.05)
+
+    def test_garbled_residuals_fail(self):
+        residuals = self.residuals(self.known)
+        residuals[3, 2] = float("nan")
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_hold(self.steps, self.times, residuals, self.sizes, 20e6, 50e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_hold(self.steps, self.times, self.residuals(self.known)[:, :4], self.sizes, 20e6, 50e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.fit_hold([0.3] + self.steps[1:], self.times, self.residuals(self.known), self.sizes, 20e6, 50e6)
 
 
 class Ratio(unittest.TestCase):

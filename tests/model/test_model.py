@@ -1,13 +1,19 @@
 """Tests of the real-number model through its stimulus player, with known answers."""
 
+import math
 import pathlib
 import subprocess
+import sys
 import tempfile
 import unittest
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+
 BINARY = ROOT / "build" / "model" / "haush_model_bench"
 PARAMETERS = ROOT / "tests" / "cases" / "model_round.params"
 
@@ -64,13 +70,36 @@ class Model(unittest.TestCase):
 
     def test_short_hold_is_still_slewing(self):
         values = self.quiet()
-        values["hold_time"] = "3e-9"
+        values.update(hold_time="3e-9", slew_up="20e6", slew_down="10e6", head_1="2e-9", head_2="2e-9",
+                      head_3="2e-9", tail_1="0", tail_2="0", tail_3="0")
         held = self.run_model([(0.5, 0, 0), (0.5, 0, 0)], values)
-        slewed = 100e6 * (3e-9 - 1e-9)
-        self.assertAlmostEqual(held[1], slewed, places=9)
-        values["hold_time"] = "3e-9"
+        self.assertAlmostEqual(held[1], 20e6 * (3e-9 + 2e-9), places=7)
         held = self.run_model([(-0.5, 0, 0), (-0.5, 0, 0)], values)
-        self.assertAlmostEqual(held[1], -slewed, places=9)
+        self.assertAlmostEqual(held[1], -10e6 * (3e-9 + 2e-9), places=7)
+
+        # head start between the measured sizes, which the offset moves a little
+        values["head_1"] = "1e-9"
+        held = self.run_model([(0.375, 0, 0), (0.375, 0, 0)], values)
+        self.assertAlmostEqual(held[1], 20e6 * (3e-9 + 1.5e-9), delta=1e-4)
+
+    def test_tail_of_the_folding_nodes(self):
+        values = self.quiet()
+        values.update(hold_time="40e-9", f_u="200e6", f_second="1e12", tail_2="5e-3", tail_time="10e-9")
+        long_values = dict(values, hold_time="1e-6")
+        held = self.run_model([(0.5, 0, 0), (0.5, 0, 0), (-0.5, 0, 0)], values)
+        settled = self.run_model([(0.5, 0, 0), (0.5, 0, 0), (-0.5, 0, 0)], long_values)
+        self.assertAlmostEqual((held[1] - settled[1]) / (-5e-3 * math.exp(-4)), 1.0, delta=0.01)
+        self.assertAlmostEqual((held[2] - settled[2]) / (5e-3 * math.exp(-4)), 1.0, delta=0.01)
+
+    def test_same_equation_as_the_fit(self):
+        values = self.quiet()
+        values.update(hold_time="30e-9", f_second="90e6", head_1="1.5e-9", tail_1="0.2e-3")
+        held = self.run_model([(0.2, 0, 0), (0.2, 0, 0)], values)
+        settled = self.run_model([(0.2, 0, 0), (0.2, 0, 0)], dict(values, hold_time="1e-6"))
+        beta = 1e-12 / (1e-12 + 60e-15 + 90e-15)
+        expected = measure.hold_residuals([settled[1]], 100e6, 100e6, beta * 80e6, 90e6, [1.5e-9],
+                                          [0.2e-3 * settled[1] / 0.25], 10e-9, np.array([30e-9]))[0, 0]
+        self.assertAlmostEqual(settled[1] - held[1], expected, places=9)
 
     def test_strike_errors_and_side(self):
         values = self.quiet()
