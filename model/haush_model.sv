@@ -4,9 +4,9 @@
 // period. On each falling clk edge it takes the input sampled in this period,
 // settles the flip-around hold for hold_time (a slewing loop with a second pole
 // and the folding nodes' slow recovery, towards the finite-gain value), and adds
-// sampled noise, the trimmed
-// offset and any strike. While cal is high the inputs are shorted and the latch
-// decides the sign of the integrated residual; trim is read on the same edge.
+// sampled noise, the trimmed offset and any strike. While cal is high the inputs
+// are shorted and the latch decides the sign of the integrated residual; trim is
+// read on the same edge.
 module haush_model (
     input  logic       clk,
     input  logic       pd,
@@ -186,8 +186,10 @@ module haush_model (
 
   // Residual of a hold that starts from the shorted outputs, time_held after
   // ph2 rises. The output moves at slew * tanh(omega_loop * x / slew), where x
-  // follows the residual through the second pole, from head before ph2 rises,
-  // because the input switches' kick at the fall of ph1 releases the loop early.
+  // follows the residual through the second pole, from head before ph2 rises.
+  // The head start stands for the input switches' kick at the fall of ph1, which
+  // sets the output moving early, and on large steps also for a sharper start of
+  // the slewing than the tanh gives.
   // The folding nodes' recovery adds tail * exp(-t / tail_time). The step and the
   // interpolation match measure.hold_residuals, which fits the same equation.
   function automatic real residual(input real target, input real time_held);
