@@ -15,8 +15,13 @@ export FAST_LIB_FILES = $(KIT_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export DIE_AREA = 0 0 190 110
 export CORE_AREA = 5 5 185 105
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.30
 export HOLD_SLACK_MARGIN = 0.1
+
+# The clock keeps running in power-down up to each copy's clock gate, and the
+# stock choice of clkbuf_16 there drew about 13 uW at the fast corner, so the
+# tree is built from small buffers.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export SETUP_SLACK_MARGIN = 0.2
 
 # supply pins of the filter, and each copy in its own strip
