@@ -18,9 +18,9 @@ export CORE_AREA = 5 5 185 105
 export PLACE_DENSITY = 0.30
 export HOLD_SLACK_MARGIN = 0.1
 
-# The clock keeps running in power-down up to each copy's clock gate, and the
-# stock choice of clkbuf_16 there drew about 13 uW at the fast corner, so the
-# tree is built from small buffers.
+# The clock keeps running in power-down up to each copy's clock gate. The stock
+# choice of clkbuf_16 there came to about 13 uW in OpenSTA's power report with
+# the ff 100 C Liberty at 5 MHz, so the tree is built from small buffers.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export SETUP_SLACK_MARGIN = 0.2
 
