@@ -144,6 +144,16 @@ def read_rows(config_path, root=ROOT):
     return rows, corners
 
 
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text!r} is not finite")
+    return value
+
+
 def read_values(path, corners):
     try:
         stream = open(path, newline="")
@@ -158,12 +168,7 @@ def read_values(path, corners):
         if len(line) != len(VALUE_COLUMNS):
             raise DatasheetError(f"{path}:{number}: {len(line)} fields in place of {len(VALUE_COLUMNS)}")
         row, where, text, unit, netlist = line
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: {text!r} is not finite")
+        value = finite_number(text, f"{path}:{number}")
         corner = where.split()[0] if where.split() else ""
         if corner not in corners:
             raise DatasheetError(f"{path}:{number}: {where!r} names no corner of the configuration")
@@ -389,14 +394,7 @@ def read_table(path, columns, comma=True, words=()):
         for column in words:
             table[column].append(parts[header.index(column)])
         for column in columns:
-            field = parts[header.index(column)]
-            try:
-                value = float(field)
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{number}: {field!r} is not finite")
-            table[column].append(value)
+            table[column].append(finite_number(parts[header.index(column)], f"{path}:{number}"))
     return table
 
 
