@@ -6,8 +6,10 @@ specification and the plan. Each finding below gives the failing case, its
 severity, the fix and the test or run that now covers it. A second reading of
 the plan added the cases H1 to H5, and the first circuits added D1 to D5. A
 review of the first circuit's netlists and waveforms added V1 to V8, and runs
-at crossed corners added X1 to X3. Where a case is not covered yet, the table
-says so and gives the reason.
+at crossed corners added X1 to X3. A review of the drawn core added V9 and
+X4, and a review of the plan for the model, the logic's implementation and
+the datasheet added W1 to W5, with W6 run against the landed controller.
+Where a case is not covered yet, the table says so and gives the reason.
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +105,10 @@ says so and gives the reason.
      - medium
      - The controller clocking in power-down draws current that d_cosim does
        not show.
-     - haush_ctrl gates its own clock while pd_req is high.
-     - controller testbench. The standby bench does not include the
-       synthesised controller yet, because there is no flow.
+     - haush_ctrl gates its own clock while pd_req is high, each copy with
+       its own gate.
+     - controller testbench, and standby, which runs the routed controller
+       as the kit's standard cells.
    * - R12
      - medium
      - CI time with fault reruns and two transients per offset sample.
@@ -329,3 +332,98 @@ says so and gives the reason.
        startup, stability and top benches that was run there.
      - None needed.
      - ota, startup, stability and top, run once outside CI
+   * - V9
+     - high
+     - 0.5 pC of holes on pbias 20 ns into the hold of a +0.5 V sample spoils
+       the next sample by 1.81 mV at tt, against the 1 mV of the strike row.
+       The strike_loops row strikes the loop nets with electrons only.
+     - Not fixed yet. The loop nets that touch a p+ drain (pbias, vcasp,
+       foldp, foldn, and cmc where a PMOS switch touches it) must be struck
+       with holes, and the bias must recover within one track. It stands on
+       the pending list.
+     - not covered; strike_loops strikes electrons only
+   * - X4
+     - medium
+     - The whole-circuit error at fs, 1.71 V and 0 C is 2.16 mV on the landed
+       design, where the crossing table gave 1.99 mV from an earlier design.
+     - Not fixed. It belongs to the full-scale slewing of X1 and stands on
+       the pending list with it.
+     - top at the crossing, run once outside CI
+   * - W1
+     - high
+     - The transistors' hold errors are so small at tt and ff_hot that a model
+       with no settling, or half the unity-gain frequency, passes the 0.2 mV
+       agreement row, and a circuit fault moves the block parameters and the
+       transistor hold together.
+     - Two rows of the project's own at every corner: the model's residual
+       near 20 and 35 ns into the hold must lie within a factor of 2 of the
+       transistors' wherever theirs lies between 1 and 100 mV, and the
+       model's own hold error must stay within 0.5 mV. The circuit fault
+       (the beta multiplier's resistor drawn twice as long) is aimed at the
+       second on the short model bench. The strike table, built at 0.05, 0.2,
+       0.5 and 1 pC, is printed against transistor strikes at 0.1 and
+       0.7 pC. Note that the step block that gives the hold parameters now
+       carries the same cells as the hold configuration, so that the kick
+       at the fall of ph1 and the folding nodes' recovery show in it. It
+       differs in its stimulus (0.25, 0.5 and 1 V steps both ways) and in
+       its holds, twice the normal length. Agreement therefore tests the
+       hold equation and its fit over three step sizes more than an
+       independent abstraction, and the form of that equation was chosen
+       with transistor waveforms in view. Its parameters come from the
+       step block alone.
+     - model (model_early_ratio, model_hold_error, model_agreement,
+       strike_check_mv printed), model_blocks with the fault
+       bias_beta_resistor
+   * - W2
+     - high
+     - At ss_cold the agreement window is e^-7.8 of the step, the 0.5 V step
+       already drives a folding node to its clamp, and a dead time from a
+       full-scale step on the OTA alone is all in or all out. C_in can't be
+       read from the extracted wiring.
+     - The step block runs the OTA in closed loop with the hold load at
+       0.25, 0.5 and 1 V steps each way, and the hold equation's head start
+       and slow tail are interpolated in the step size, so they are
+       continuous in it. C_in comes from an AC run. The model is printed
+       against the transistors for a +-1 V hold at every corner.
+     - model (full_scale_mv printed)
+   * - W3
+     - high
+     - The model bench as first planned took 12 to 18 minutes a corner, and a
+       fault aimed at it would end CI past 30 minutes.
+     - The fault is aimed at the short bench model_blocks, which runs the
+       block simulations and the model alone. The model bench warms up two
+       cycles and strikes six successive holds of one transient. The README
+       gives the CPU time of both benches at ss_cold.
+     - CPU time in the README
+   * - W4
+     - medium
+     - The flow's timing-driven placement removes buffers, which turns a
+       chain of delay cells ahead of an AND gate into one cell.
+     - The pd_req filter is a chain of the kit's delay cells under
+       dont_touch in synthesis and in the SDC, and the flow bench reads the
+       routed chain's shortest delay at the fast corner. The transistor
+       benches keep the simulated delay at zero, because d_cosim can't roll
+       the logic back when ngspice steps back in time.
+     - flow (flow_filter_delay)
+   * - W5
+     - medium
+     - A stock placement puts copies of one bit within a few um of each
+       other, and one clock gate feeds all copies, so an extra clock edge
+       during the search ends about 8 mV off.
+     - Each copy is placed in its own strip, and a flow row reads the least
+       distance between two copies of one bit. Each copy has its own clock
+       gate. After the search, two check trials confirm that the comparator
+       flips between the final code and the one above, and the search runs
+       again if it does not.
+     - flow (flow_copy_distance, flow_flops, flow_untripled), logic (extra
+       clock edge during the search)
+   * - W6
+     - high
+     - The next-state logic and the voter were shared by the three copies, so
+       a 20 ns transient on the shared next word wrote all three copies and
+       reran calibration in the middle of a spill.
+     - Each copy votes the three words itself and computes its own next word,
+       and the outputs are voted once more.
+     - logic (a 20 ns transient on one copy's next word across a clock edge,
+       and one upset of each flip-flop of one copy), and the fault
+       voter_pair

@@ -140,6 +140,55 @@ extracted in the entries that say so.
   1 us after en fell. The gate was removed, because strobe is already low
   whenever en is low.
 
+## Model
+
+- Verilator reserves `before`, `step`, `size` and `table`, reads a comment
+  that begins with its own name as a pragma, pads a ternary of string
+  literals, and `$sscanf` returns -1 on a line that ends early. The model
+  renames those variables, splits its parameter lines by hand and keeps the
+  strings in a variable.
+- ngspice's `meas` keeps seven digits, which rounded the next-sample errors
+  of a few uV after a strike. The model bench reads the transistor values from
+  the waveform files at full precision.
+- The first step block drove the OTA through ideal bottom-plate switches, so
+  the flip shared no charge. Real switches replaced them, and the holds of the
+  block run twice as long because the 1 V step did not settle within one hold
+  at ss_cold.
+- With slewing, a dead time and one pole, the model's hold error at ss_cold
+  was 0.003 mV against the transistors' 0.198 mV, an agreement of 0.195 mV
+  that passed by 5 uV. The transistors settle through a slow tail of about
+  11 ns after the folding node comes back from its clamp, which one 2.7 ns
+  pole can't follow. Anchoring the dead time at the block's residual at the
+  read time gave 0.54 mV (agreement 0.35 mV), because the block with ideal
+  switches settled more slowly at the end than the transistors. The dead
+  time's anchor at the last 1 mV crossing was chosen after trying 10 uV and
+  0.1 mV, with the results at two corners in view.
+- The residual ratio near 20 and 35 ns into the hold was 3.69 at tt and 4.55
+  at ff_hot against 2. At the fall of ph1 the input switches' boosted gates
+  drop onto the floating bottom plates, the top plates fall by about 150 mV,
+  the released OTA moves about 59 mV in the 5 ns gap before ph2, and the
+  68 degree loop then overshoots. A model that starts at ph2 with one pole
+  misses both. Three attempts followed, all with parameters from the step
+  block only:
+  1. A hard slew limit with a second pole, a head start and a slow tail,
+     fitted to the ideal-switch block. It followed the corner from slewing to
+     linear settling poorly (132 mV against 92 mV at 18 ns at tt). Not kept.
+  2. A tanh slew limit on the ideal-switch block. That block has no kick at
+     the fall of ph1, so the head start of the 0.25 V step went to its bound.
+     The fit by finite differences also took 400 s of CPU at ff_hot, and now
+     uses one batched Jacobian (3 to 12 s). Not kept.
+  3. The tanh loop with a second pole, a head start and a slow tail,
+     interpolated in the step size and fitted to a step block that runs the
+     four real sister paths. Kept: the ratio is 1.46, 1.27 and 1.67 at tt,
+     ss_cold and ff_hot, and the agreement 0.0055, 0.086 and 0.0102 mV.
+  Some of the fitted values are effective rather than physical. The head
+  start of the 1 V step (6 to 15 ns) is longer than the 5 ns gap, it sits at
+  its 15 ns bound at ss_cold, and the large-signal f_u at ss_cold (23 MHz)
+  is far below the small-signal one (72 MHz).
+- The model's SFDR at ss_cold is 63.8 dB against the 66 dB stretch row (60.7
+  dB before the third attempt above). It comes from the full-scale holds,
+  whose transistor error at ss_cold is itself on the pending list.
+
 ## Controller
 
 - In the transistor benches the controller came up with unknown state when
