@@ -88,9 +88,9 @@ build/rtl/haush_ctrl_tb.vvp: rtl/haush_ctrl.sv tests/rtl/haush_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# the stock OpenROAD flow on haush_ctrl, its reports and its standard-cell netlist
+# the stock OpenROAD flow on haush_ctrl, its reports and its standard-cell
+# netlist; sign-off's flow bench runs the same script in its own folder
 .PHONY: flow test-flow
-all: flow
 test: test-flow
 
 flow: build/flow/haush_ctrl.rpt

@@ -3,7 +3,11 @@
 set -eu
 
 root=$(pwd)
-work=build/flow
+work=${1:-build/flow}
+case "$work" in
+  /*) ;;
+  *) work="$root/$work" ;;
+esac
 results=$work/results/sky130hd/haush_ctrl/base
 
 # every run starts clean, because the stock flow does not see changes of its configuration
@@ -11,7 +15,7 @@ rm -rf "$work/results" "$work/logs" "$work/objects" "$work/reports" "$work/haush
 mkdir -p "$work"
 
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-    HAUSH_ROOT="$root" WORK_HOME="$root/$work" > "$work/flow.log" 2>&1; then
+    HAUSH_ROOT="$root" WORK_HOME="$work" > "$work/flow.log" 2>&1; then
   tail -30 "$work/flow.log"
   echo "flow: the stock flow stopped"
   exit 1

@@ -70,8 +70,8 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 | SPICE | haush_sh and haush, hand-written |
 | layout | haush_ota (148 x 104 um) and haush_cmfb (33 x 31 um), Magic Tcl; zero DRC errors in KLayout's deck and Magic's full rules, LVS match; the other leaves are not drawn |
 | extracted | haush_ota and haush_cmfb, in every bench of every configuration |
-| model | not built |
-| logic | haush_ctrl in SystemVerilog with its testbench and a flip-flop count after synthesis; no OpenROAD flow yet |
+| model | haush_sh with its calibration path as a real-number SystemVerilog model (`model/haush_model.sv`) in Verilator, one sample a period, with parameters from block simulations at each corner |
+| logic | haush_ctrl in SystemVerilog, three full copies each with its own voter, next-state logic and clock gate; a self-checking bench around the model in Verilator, a reset test in Icarus, and the kit's stock OpenROAD flow (sky130hd), routed and timed at its slow and fast corners |
 
 ![OTA layout](doc/haush_ota_layout.png)
 ![CMFB layout](doc/haush_cmfb_layout.png)
@@ -186,20 +186,24 @@ output with such a switch and 1 pF of MIM.
 
 ## Building and testing
 
-The project needs the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Icarus
-Verilog, Yosys, Magic, Netgen, KLayout and `signoff`, the project's sign-off
-command. `signoff` is required: only a run whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still
-failing is on the list in `signoff/pending`.
+The project needs the SKY130 kit under `$PDK_ROOT`, the stock OpenROAD flow
+under `$FLOW_HOME`, xschem, ngspice, Icarus Verilog, Verilator, Yosys,
+OpenROAD, Magic, Netgen, KLayout, Python 3 and `signoff`, the project's
+sign-off command. The Makefile installs the Python packages that the
+measurements import (numpy, scipy and matplotlib). `signoff` is required:
+only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything still failing is on the list in
+`signoff/pending`.
 
-The main job builds the netlists, the controller and the two layouts with
-their extraction, then runs the whole circuit from power-down release at the
-typical corner:
+The main job builds the netlists, the controller, the model and the two
+layouts with their extraction, then runs the whole circuit from power-down
+release at the typical corner:
 
     make top
 
-The tests (the controller testbench, and a Yosys synthesis of the controller
-that must keep all three copies of every flip-flop):
+The tests (the controller testbench, a Yosys synthesis of the controller that
+must keep all three copies of every flip-flop, and the tests of the Python
+that measures the model, reads the flow's reports and writes the datasheet):
 
     make test
 
@@ -207,7 +211,17 @@ that must keep all three copies of every flip-flop):
 `signoff/`: `haush.toml` (every row of the specification, kind models, with
 the OTA and CMFB extracted) and `haush_ota.toml` and `haush_cmfb.toml` (kind
 analog: DRC, LVS and the loop row of each drawn cell). CI runs them side by
-side through `.ci/run`.
+side through `.ci/run`. The flow bench of `haush.toml` runs the stock
+OpenROAD flow on the controller in its own folder (`make flow` does the same
+under `build/flow`), and `make datasheet RUN=build/signoff/haush` writes
+`doc/datasheet.md` and its curves from a finished sign-off run.
+
+The pd_req filter is a chain of sixteen of the kit's delay cells in the
+routed controller, 5.5 ns at the fast corner, and a delay of that value in
+the logic bench. The transistor benches run the controller through d_cosim
+with the filter's delay at zero, because a delay that the logic schedules by
+itself stops ngspice with a time reversal whenever ngspice steps back in
+time.
 
 On eight cores the clean-clone run of commit bf2a5a2 took 19.8 minutes and
 147 CPU minutes. The offset rows take about 55 CPU minutes (34 whole-circuit

@@ -203,6 +203,43 @@ extracted in the entries that say so.
   a time reversal in Icarus, because the delay scheduled an event of its own.
   The simulated delay is 0 in the transistor benches and 10 ns in the
   controller testbench.
+- With one check trial after the search, an extra clock edge just before the
+  last search trial handed that trial the previous decision. At an offset of
+  5.7 LSB with an extra edge after the fourth decision, the search ended at
+  code 20 in place of 21 and the check passed. Two check trials now try the
+  final code (comp must be high) and the code above (comp must be low), which
+  adds a cycle: wake-up at tt went from 2.90 to 3.30 us.
+- `make test` now counts 57 flip-flops: three copies of the 17-bit state word
+  and of the two first synchroniser stages, which stay private to each copy.
+
+## Controller flow
+
+- ORFS synthesis through slang stopped on an instance named `cell`, a
+  SystemVerilog keyword. The delay cells are now `delay_cell`.
+- OpenDB regions did not hold in global placement: one copy's cells spread
+  over 100 um and two copies of one bit touched. A hook after global
+  placement squeezes each copy into its own strip with 20 um gaps, and
+  detailed placement legalises it. The least distance between copies of one
+  bit is now 48.3 um.
+- The 0.5 ns clock uncertainty applied to hold as well and brought 127 hold
+  buffers. It now applies to setup only, with 0.05 ns for hold and a hold
+  slack margin of 0.1 ns, and no hold buffer is needed.
+- `set_dont_touch` on the filter chain also kept `global_connect` from tying
+  the delay cells' VPWR and VGND. A hook after the power grid lifts the
+  dont_touch for the connection and sets it again.
+- The stock clkbuf_16 tree ahead of the three clock gates runs on in
+  power-down and came to about 13 uW in OpenSTA at the ff 100 C corner and
+  5 MHz. The tree is now built from clkbuf_2 (about 2.6 uW). Its first run
+  left 37 shorts from congestion in one copy's strip, and a placement density
+  of 0.30 routes clean.
+- The routed controller as the kit's standard cells (6368 transistors) was
+  put into the standby bench and ran past sign-off's 30-minute limit at
+  ff_hot. ngspice's parse time grows with the square of the transistor count
+  here, because each kit transistor brings its own bins of model cards (5 s
+  for 400 transistors, 76 s for 1600), and with `ngbehavior=hs` the 3 us
+  transient still ran at about 100 ns every 1.5 minutes. The change was taken
+  back, and the controller's standby current stands on the pending list with
+  OpenSTA's estimate.
 
 ## Layout
 
