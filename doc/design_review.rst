@@ -277,7 +277,9 @@ Where a case is not covered yet, the table says so and gives the reason.
        and the three configurations run side by side. A first whole run with
        everything added here took 31.4 minutes, and a later one 38.9 minutes
        on the same design; the clean-clone run of bf2a5a2 took 19.8 minutes
-       on eight cores (147 CPU minutes).
+       on eight cores (147 CPU minutes). With the model benches, the logic
+       bench and the flow, the run of f854834 took 35.1 minutes (237 CPU
+       minutes), which stands on the pending list.
      - CPU time of the whole run, printed by CI and given in the README
    * - V6
      - medium

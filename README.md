@@ -79,12 +79,15 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-bf2a5a2 (2026-12-20), which ran the whole sign-off of the three
+f854834 (2026-12-20), which ran the whole sign-off of the three
 configurations. The OTA and the CMFB are simulated as extracted from their
 layouts (capacitance only), and the other leaves as schematics with estimated
-wire loads. Offset rows give the range over ten fixed-seed mismatch samples at
-each corner. The noise row runs at 85 C at every corner. Rows marked own are
-the project's own, beyond the specification.
+wire loads. Model rows come from the real-number model, with parameters from
+block simulations of the same corner. Logic rows come from the RTL and from
+the routed controller, at one corner. Offset rows give the range over ten
+fixed-seed mismatch samples at each corner. The noise row runs at 85 C at
+every corner. Rows marked own are the project's own, beyond the
+specification. `doc/datasheet.md` gives the same run with its curves.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -97,7 +100,7 @@ the project's own, beyond the specification.
 | offset with clk 30 ns early or late, two seeds (own) | within 4 mV | | 0.49 to 0.82 mV | | offset |
 | output common mode at the end of hold, vcmo 0.85 V (printed) | none | | 0.837 to 0.866 V | | offset |
 | whole-circuit error over a full-scale staircase | 1.95 mV | 0.47 mV | 4.70 mV (pending) | 0.50 mV | top |
-| wake-up from power-down release | 4 us | 2.90 us | 2.90 us | 2.90 us | top |
+| wake-up from power-down release | 4 us | 3.29 us | 3.29 us | 3.29 us | top |
 | input-referred noise at 85 C (estimate) | 250 uV rms | 151 uV | 148 uV | 157 uV | noise |
 | supply power at 5 MS/s | 2.5 mW | 0.54 mW | | | power |
 | power-down current | 10 uA | 0.016 uA | 0.003 uA | 3.1 uA | standby |
@@ -106,13 +109,29 @@ the project's own, beyond the specification.
 | bias start-up with its real loads | 2 us | 0.81 us | 1.10 us | 0.56 us | startup |
 | OTA gain at the swing ends, 0.35 and 1.35 V (own) | 72 dB | 75.1 dB | 73.3 dB | 72.7 dB | ota |
 | OTA gain at the swing ends, ten seeds (own) | 62 dB | 66.4 dB worst | 65.6 dB worst | 64.9 dB worst | ota |
+| model hold error against the transistors' | 0.2 mV | 0.005 mV | 0.086 mV | 0.010 mV | model |
+| model residual 20 and 35 ns into the hold against the transistors', ratio (own) | 2 | 1.46 | 1.27 | 1.67 | model |
+| model's own hold error (own) | 0.5 mV | 0.0009 mV | 0.28 mV | 0.00001 mV | model, model_blocks |
+| model SFDR at 1 MHz with strikes (stretch) | 66 dB | 80.2 dB | 63.8 dB (pending) | 78.6 dB | model |
+| strike charge at which the next sample errs by 1 LSB (stretch) | none | above 1 pC | above 1 pC | above 1 pC | model |
+| model's held +-1 V against the transistors' (printed) | none | 0.64 mV | 1.74 mV | 0.58 mV | model |
+| model's next-sample error at 0.1 and 0.7 pC against the transistors' (printed) | none | 0.00002 mV | 0.0005 mV | 0.00001 mV | model |
+| controller bench failures, 477 cases | 0 | 0 | | | logic |
+| controller outputs unknown after reset | 0 | 0 | | | logic |
+| routing, DRC and antenna violations of the controller | 0 | 0 | | | flow |
+| worst setup and hold slack over the slow and fast corners | 0 ns | 97.8 and 0.18 ns | | | flow |
+| flip-flops of the routed controller, all in three copies (own) | 57 | 57 | | | flow |
+| least distance between two copies of one flip-flop (own) | 20 um | 48.3 um | | | flow |
+| shortest delay of the routed pd_req filter at the fast corner (own) | 5 ns | 5.54 ns | | | flow |
 
 The analog configurations judge the loops with one drawn cell extracted and
 the other drawn cell beside it, extracted as well: the differential margin
 with haush_ota.toml and the common-mode margin with haush_cmfb.toml, both in
 the same run, give the same figures as the table. Both cells have zero DRC
 errors and an LVS match, and each planted fault (a refresh switch of the CMFB
-drawn on the wrong phase, and a bias resistor drawn a decade short) was caught.
+drawn on the wrong phase, a bias resistor drawn a decade short, the beta
+multiplier's resistor drawn twice as long and a voter of the controller that
+repeats one pair of words) was caught.
 
 The benches also print figures that no row judges. The lowest folding node in
 the hold bench is 0.45, 0.32 and 0.63 V at tt, ss_cold and ff_hot. The worst
@@ -121,7 +140,9 @@ bench, and 1.91, 1.86 and 1.99 V in the strike bench, where a bottom-plate
 strike drives the off input switch. At ss_cold the 1.73 V is the boosted gate
 of a flip switch against its source and drain at turn-on, 20 mV above the
 supply, and stands on the pending list. The tail falls to about 20 mV while a
-sister is struck.
+sister is struck. The struck sample's error passes 1 LSB below 0.01 pC in
+the model at every corner, while the next sample's stays below 1 LSB up to
+1 pC, the end of the sweep.
 
 The whole-circuit error at ss_cold is on the pending list. A full-scale step
 slews the falling output with its sink alone, 12.5 uA at ss_cold, and its
@@ -223,12 +244,18 @@ with the filter's delay at zero, because a delay that the logic schedules by
 itself stops ngspice with a time reversal whenever ngspice steps back in
 time.
 
-On eight cores the clean-clone run of commit bf2a5a2 took 19.8 minutes and
-147 CPU minutes. The offset rows take about 55 CPU minutes (34 whole-circuit
-transients of about 1.6 minutes), the strikes on the loop nets about 34, the
-hold bench about 22 and the strike bench about 17; the hold bench at ss_cold
-is the longest single run, at about 7.5 minutes of wall time. The offset bench keeps
-ngspice's truncation tolerance of 7, which ngspice lowers to 1 when XSPICE
-devices (the controller's bridges) are present; its settled offsets moved by
-under 20 uV with it. The top bench keeps 1: its held +1 V sample moved by
-0.28 mV with 7.
+On eight cores the clean-clone run of commit f854834 took 35.1 minutes and
+237 CPU minutes, past the 30 minutes that CI aims at, which stands on the
+pending list. The run times below are the wall times of each run, with the
+machine fully loaded. The offset rows take 34 whole-circuit transients of
+about 1.9 minutes, the strikes on the loop nets nine runs of about 6
+minutes, the hold bench about 8 minutes a corner, the strike and top benches
+about 6 minutes a corner, the flow bench 10 minutes on three threads, and
+the faults 3.7 minutes after every other check. The model bench takes about
+7 minutes a corner on three threads. At ss_cold its decks took 10.2 CPU
+minutes (the struck transistor run 4.4, the plain one 2.3, the step block
+2.0, the long holds 0.9 and the other blocks 0.5), and the short bench
+model_blocks 2.5 CPU minutes. The offset bench keeps ngspice's truncation
+tolerance of 7, which ngspice lowers to 1 when XSPICE devices (the
+controller's bridges) are present; its settled offsets moved by under 20 uV
+with it. The top bench keeps 1: its held +1 V sample moved by 0.28 mV with 7.
