@@ -20,9 +20,10 @@ The chip is powered only during beam spills, so HAUSH wakes and trims its own
 offset every time it leaves power-down. A SystemVerilog controller presets the
 common-mode loop while the bias settles, then runs a five-bit binary search on
 a current trim DAC in the OTA's folding nodes, using a preamp and StrongARM
-latch that are powered only during calibration. Every flip-flop of the
-controller is kept in three voted copies, and short pulses on pd_req and
-trim_load are ignored.
+latch that are powered only during calibration. The controller is kept in
+three full copies, each with its own flip-flops, clock gate, vote of the
+three state words and next-state logic, and its outputs are voted once more.
+Short pulses on pd_req and trim_load are ignored.
 
 ## Block diagram
 

@@ -285,3 +285,12 @@ extracted in the entries that say so.
   and the whole-circuit error from 0.47 to 0.30 mV. A run with reltol 1e-4
   gave 0.25 mV. The top bench keeps trtol 1 and ngspice's default reltol, so
   its figures carry about 0.2 mV of numerical error, pessimistic at tt.
+- The first clean-clone run with the model, the logic bench and the flow
+  (commit f854834) took 35.1 minutes and 237 CPU minutes. The model bench
+  takes about 10 CPU minutes a corner, the short model bench and its fault
+  rerun 2.5 each, and the flow 11. Sign-off starts the project's own rows
+  last, so the nine runs of strikes on the loop nets began between 18 and
+  25 minutes in, and the last two waited for the flow's slot. The faults
+  then took 3.7 minutes. Building the flow in `make all` ahead of sign-off
+  had cost 6.5 minutes more, so the flow bench now runs the flow in its own
+  folder beside the other benches. The run time stands on the pending list.
