@@ -201,25 +201,29 @@ def crossing(charges, errors, level):
     return float(np.exp(log_charge(level)))
 
 
-def spectrum_db(samples):
-    """Power of each bin of a coherent record, in dB of the largest bin."""
+def bin_power(samples):
+    """Power of each bin of a coherent record, with the DC bin cleared."""
     samples = np.asarray(samples, dtype=float)
     if len(samples) < 64 or not np.all(np.isfinite(samples)):
         raise MeasureError("the record is too short or holds a value that is not finite")
-    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    power = np.abs(np.fft.rfft(samples)) ** 2
     power[0] = 0.0
+    return power
+
+
+def spectrum_db(samples):
+    """Power of each bin of a coherent record, in dB of the largest bin."""
+    power = bin_power(samples)
     return 10 * np.log10(power / np.max(power) + 1e-30)
 
 
 def sfdr_db(samples, signal_bin):
     """Spurious-free dynamic range of a coherent record, in dB."""
-    power = np.abs(np.fft.rfft(np.asarray(samples, dtype=float))) ** 2
-    if len(samples) < 64 or not np.all(np.isfinite(power)):
-        raise MeasureError("the record is too short or holds a value that is not finite")
+    power = bin_power(samples)
     if not 0 < signal_bin < len(power) - 1:
         raise MeasureError("the signal bin lies outside the spectrum")
     signal = power[signal_bin]
     others = np.delete(power, [0, signal_bin])
-    if np.argmax(power[1:]) + 1 != signal_bin:
+    if np.argmax(power) != signal_bin:
         raise MeasureError("the largest tone is not at the signal bin")
     return float(10 * np.log10(signal / np.max(others)))
