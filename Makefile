@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := haush_ota haush_cmfb
 CONFIGS := haush $(DRAWN)
 
-.PHONY: all python netlists rtl model layouts extracted pictures test test-rtl test-flops test-datasheet test-model top signoff datasheet clean
+.PHONY: all python netlists rtl model layouts extracted pictures flow test test-rtl test-flops test-datasheet test-model test-flow top signoff datasheet clean
 
 all: python netlists rtl model layouts extracted
 
@@ -68,7 +68,7 @@ build/model/haush_model_bench: model/haush_model.sv model/haush_model_bench.sv
 	verilator --binary --timing -j 2 -Wno-fatal --Mdir build/model/verilated --top-module haush_model_bench \
 	  -o $(CURDIR)/$@ $^ > build/model/verilate.log 2>&1 || { tail -20 build/model/verilate.log; exit 1; }
 
-test: python test-rtl test-flops test-datasheet test-model
+test: python test-rtl test-flops test-datasheet test-model test-flow
 
 test-rtl: build/rtl/haush_ctrl_tb.vvp
 	vvp -n $<
@@ -90,9 +90,6 @@ build/rtl/haush_ctrl_tb.vvp: rtl/haush_ctrl.sv tests/rtl/haush_ctrl_tb.sv
 
 # the stock OpenROAD flow on haush_ctrl, its reports and its standard-cell
 # netlist; sign-off's flow bench runs the same script in its own folder
-.PHONY: flow test-flow
-test: test-flow
-
 flow: build/flow/haush_ctrl.rpt
 
 build/flow/haush_ctrl.rpt: rtl/haush_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
