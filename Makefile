@@ -6,9 +6,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := haush_ota haush_cmfb
 CONFIGS := haush $(DRAWN)
 
-.PHONY: all python netlists rtl model layouts extracted pictures flow test test-rtl test-flops test-datasheet test-model test-flow top signoff datasheet clean
+.PHONY: all analog python netlists rtl model layouts extracted pictures flow test test-rtl test-flops test-datasheet test-model test-flow top signoff datasheet clean
 
-all: python netlists rtl model layouts extracted
+all: analog flow
+
+# everything but the controller's flow, which the whole-circuit benches don't need
+analog: python netlists rtl model layouts extracted
 
 # Python packages that the measurements, the model and the datasheet import
 PYTHON_PACKAGES := numpy scipy==1.17.1 matplotlib==3.11.2
@@ -88,18 +91,22 @@ build/rtl/haush_ctrl_tb.vvp: rtl/haush_ctrl.sv tests/rtl/haush_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# the stock OpenROAD flow on haush_ctrl, its reports and its standard-cell
-# netlist; sign-off's flow bench runs the same script in its own folder
-flow: build/flow/haush_ctrl.rpt
+# the stock OpenROAD flow on haush_ctrl: its reports, which the flow bench
+# reads, and its standard-cell netlist and standby view for the standby bench
+flow: build/flow/haush_ctrl.rpt build/flow/haush_ctrl_standby.spice
 
-build/flow/haush_ctrl.rpt: rtl/haush_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+build/flow/haush_ctrl.rpt: rtl/haush_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
 	sh flow/run.sh
 
+# the standby bench's view of the routed controller, written by the same run
+build/flow/haush_ctrl_standby.spice: build/flow/haush_ctrl.rpt
+	@test -s $@ || { echo "no $@ from the flow"; exit 1; }
+
 test-flow: python
-	python3 -m unittest tests/flow/test_figures.py
+	python3 -m unittest tests/flow/test_figures.py tests/flow/test_standby.py
 
 # main job: the whole circuit from power-down release at the typical corner
-top: all
+top: analog
 	signoff sim signoff/haush.toml top --corner tt
 
 signoff: all

@@ -32,7 +32,10 @@ xloadn outn vcmo sample sample_b park vdd 0 mdac_load
 * because its full-scale held samples moved by up to 0.28 mV.
 set xtrtol=7
 save outp outn ready t4 t3 t2 t1 t0
-tran 0.5n 5u 0 2n
+
+* A 4 ns step limit took a fifth off the run at ss_cold and moved the
+* offsets by under 1 uV; 8 and 20 ns were slower than 2 ns.
+tran 0.5n 5u 0 4n
 let vout = v(outp) - v(outn)
 
 * held zero-input output over two samples, input-referred at unity hold gain

@@ -1,7 +1,10 @@
 HAUSH power-down current with the bench phases running
-.include include/references.spice
-.include include/phases.spice
-.include ../spice/haush.spice
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/include/references.spice
+.include $ROOT/benches/include/phases.spice
+.include $ROOT/spice/haush.spice
+.include $ROOT/build/flow/haush_ctrl_standby.spice
 vdd vdd 0 {vdd}
 vpd pd 0 {vdd}
 vlow low 0 0
@@ -13,12 +16,51 @@ rinn inn_s vinn 50
 xip vinp vinn outp outn vcmi vcmo ph1 ph1e ph2 low pd low low low low low low comp vdd 0 haush
 
 .control
+* Five periods of the phases from 0.4 us give the same averages as ten from
+* 1 us within 0.3% at ff_hot, at half the run time.
+set num_threads=1
 save i(vdd)
-tran 0.5n 3u 0 2n
+tran 0.5n 1.4u 0 2n
+
+* analog IP
 let supply = -i(vdd)
 let average = 0
-meas tran average avg supply from=1u to=3u
-let current_ua = 1e6 * average
+meas tran average avg supply from=0.4u to=1.4u
+let analog_ua = 1e6 * average
+
+* controller clock path
+let clock_supply = -i(vstandby_clock)
+let clock_average = 0
+meas tran clock_average avg clock_supply from=0.4u to=1.4u
+let clock_ua = 1e6 * clock_average
+
+* controller cells in their power-down states
+* Each of these currents is constant after its cell's 40 ns prelude, so the
+* plain mean of the samples in the window stands for its time average.
+let window = time ge 0.4u
+let static = 0
+foreach type $standby_types
+  let count = standby_count_{$type}
+  let clocked = standby_clock_{$type}
+  let states = standby_states_{$type}
+  let index = 0
+  while index < states
+    set state = "$&index"
+    let leak = -mean(i(vstandby_{$type}_{$state}) * window) / mean(window)
+    let static = static + leak * standby_weight_{$type}_{$state}
+    let index = index + 1
+  end
+  echo "count_$type = $&count"
+  if clocked > 0
+    echo "clock_count_$type = $&clocked"
+  end
+end
+let static_ua = 1e6 * static
+
+let current_ua = analog_ua + static_ua + clock_ua
+print analog_ua
+print static_ua
+print clock_ua
 print current_ua
 .endc
 .end

@@ -240,6 +240,14 @@ extracted in the entries that say so.
   transient still ran at about 100 ns every 1.5 minutes. The change was taken
   back, and the controller's standby current stands on the pending list with
   OpenSTA's estimate.
+- Taking each cell type's worst input state would have put every state of
+  every type used into the standby deck: 969 cells with 11,256 transistors,
+  beyond what the deck can parse in a sign-off run (a test deck of 960
+  standard-cell transistors took 25 s to parse at ff_hot, and 1,920 took
+  about 95 s). The deck now holds one cell for each type and state that
+  power-down holds, found in Icarus from the routed Verilog: 170 cells with
+  1,551 transistors, plus the 19 cells of the clock path. The run at ff_hot
+  takes about 400 s of CPU, 134 s of it parsing.
 
 ## Layout
 
