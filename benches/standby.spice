@@ -16,28 +16,28 @@ rinn inn_s vinn 50
 xip vinp vinn outp outn vcmi vcmo ph1 ph1e ph2 low pd low low low low low low comp vdd 0 haush
 
 .control
-* Five periods of the phases from 0.4 us give the same averages as ten from
-* 1 us within 0.3% at ff_hot, at half the run time.
+* Three periods of the phases from 0.3 us stand for the time average. At
+* ff_hot they gave the currents of ten periods from 1 us within 0.3%.
 set num_threads=1
 save i(vdd)
-tran 0.5n 1.4u 0 2n
+tran 0.5n 0.9u 0 2n
 
 * analog IP
 let supply = -i(vdd)
 let average = 0
-meas tran average avg supply from=0.4u to=1.4u
+meas tran average avg supply from=0.3u to=0.9u
 let analog_ua = 1e6 * average
 
 * controller clock path
 let clock_supply = -i(vstandby_clock)
 let clock_average = 0
-meas tran clock_average avg clock_supply from=0.4u to=1.4u
+meas tran clock_average avg clock_supply from=0.3u to=0.9u
 let clock_ua = 1e6 * clock_average
 
 * controller cells in their power-down states
 * Each of these currents is constant after its cell's 40 ns prelude, so the
 * plain mean of the samples in the window stands for its time average.
-let window = time ge 0.4u
+let window = time ge 0.3u
 let static = 0
 foreach type $standby_types
   let count = standby_count_{$type}

@@ -10,18 +10,18 @@ HAUSH strike recovery, 0.5 pC of electrons on floating nodes and loop nets in su
 
 * After three warm-up cycles the run goes in blocks of three samples: +0.5 V
 * (struck), -0.5 V (next) and +0.5 V (after next). The first block is the
-* unstruck reference, and each later block strikes one node 20 ns into the hold
-* of its first sample. Each digit of struck names a node, in block order: 1 a
+* unstruck reference (reference=1), and each later block strikes one node 20 ns
+* into the hold of its first sample. Each digit of struck names a node, in block order: 1 a
 * top plate (sister gate), 2 a bottom plate, 3 cmc, 4 cmref, 5 nbias, 6 pbias,
 * 7 vcasn, 8 vcasp. The preset ends 400 ns in, inside the warm-up.
-.param struck=12345678 qstrike=0.5p charge_time=195p warm=3
+.param struck=12345678 qstrike=0.5p charge_time=195p warm=3 reference=1
 .param digits={floor(log10(struck)) + 1}
 .func digit(i) {floor(struck / pwr(10, digits - 1 - i)) - 10 * floor(struck / pwr(10, digits - i))}
 .func present(node) {(digit(0) == node) + (digit(1) == node) + (digit(2) == node) + (digit(3) == node)
 + + (digit(4) == node) + (digit(5) == node) + (digit(6) == node) + (digit(7) == node)}
 .func block(node) {1 + (digit(1) == node) + 2 * (digit(2) == node) + 3 * (digit(3) == node)
 + + 4 * (digit(4) == node) + 5 * (digit(5) == node) + 6 * (digit(6) == node) + 7 * (digit(7) == node)}
-.func tstrike(node) {(warm + 3 * block(node)) * tcyc + thold_start + 20n}
+.func tstrike(node) {(warm + 3 * (block(node) - 1 + reference)) * tcyc + thold_start + 20n}
 .func current(node) {present(node) * qstrike / charge_time}
 * the digits again, for the measurements
 .csparam code={struck}
@@ -43,26 +43,33 @@ rinp inp_s vinp 50
 rinn inn_s vinn 50
 
 .control
-* One run with every hold three times as long, then one with normal holds. Each
-* sample ends 5.5 ns before its cycle does. The long holds' next samples
-* outlive their run as a list, because let writes into the run's plot.
+* One run with every hold three times as long and no reference block, then one
+* with normal holds. Each sample ends 5.5 ns before its cycle does. The long
+* holds' next samples outlive their run as a list, because let writes into the
+* run's plot.
 save outp outn gpa bpa cmc vcmi vinp p1e xsh.xota.tail xsh.xpa.input_gate xsh.xpa.flip_gate
 let warm = 3
 let blocks = floor(log10(code)) + 2
 set long = ( )
 foreach stretch 3 1
   let hold_time = 95e-9 * $stretch
+  let reference = 0
+  if $stretch = 1
+    let reference = 1
+  end
   alterparam thold=$&hold_time
+  alterparam reference=$&reference
   reset
   let cycle = 105e-9 + hold_time
-  let tstop = (warm + 3 * blocks) * cycle
+  let samples = 3 * (blocks - 1 + reference)
+  let tstop = (warm + samples) * cycle
   tran 0.5n $&tstop 0 2n
   let vout = v(outp) - v(outn)
 
-  * held samples of every block, the reference first
-  let held = vector(3 * blocks)
+  * held samples of every block, the reference first where there is one
+  let held = vector(samples)
   let n = 0
-  while n < 3 * blocks
+  while n < samples
     let tend = (warm + n + 1) * cycle - 5.5e-9
     let value = 0
     meas tran value find vout at=$&tend
@@ -71,7 +78,7 @@ foreach stretch 3 1
   end
   if $stretch = 3
     let k = 0
-    while k < blocks
+    while k < blocks - 1
       let value = held[3 * k + 1]
       set long = ( $long "$&value" )
       let k = k + 1
@@ -156,7 +163,7 @@ while k < blocks
   let first = 3 * k
   let struck_error = 1000 * abs(held[first] - held[0])
   let next_error = 1000 * abs(held[first + 1] - held[1])
-  let index = k + 1
+  let index = k
   let settling = 1000 * abs(held[first + 1] - $long[$&index])
   if settling > next_error
     let next_error = settling

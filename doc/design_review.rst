@@ -9,6 +9,8 @@ review of the first circuit's netlists and waveforms added V1 to V8, and runs
 at crossed corners added X1 to X3. A review of the drawn core added V9 and
 X4, and a review of the plan for the model, the logic's implementation and
 the datasheet added W1 to W5, with W6 run against the landed controller.
+A review of the plan to draw the sampling path and the bias added L1 to L5,
+of which L4, the run time, is covered here and the others are not yet.
 Where a case is not covered yet, the table says so and gives the reason.
 
 .. list-table::
@@ -107,8 +109,9 @@ Where a case is not covered yet, the table says so and gives the reason.
        not show.
      - haush_ctrl gates its own clock while pd_req is high, each copy with
        its own gate.
-     - controller testbench, and standby, which runs the routed controller
-       as the kit's standard cells.
+     - controller testbench, and standby, which holds the routed
+       controller's cells in the states that power-down holds and its clock
+       path up to the three gates, which keeps toggling.
    * - R12
      - medium
      - CI time with fault reruns and two transients per offset sample.
@@ -429,3 +432,13 @@ Where a case is not covered yet, the table says so and gives the reason.
      - logic (a 20 ns transient on one copy's next word across a clock edge,
        and one upset of each flip-flop of one copy), and the fault
        voter_pair
+   * - L4
+     - medium
+     - CI took 35.5 minutes, and the drawn path and bias will add about 20 CPU
+       minutes with their own configurations.
+     - The strike bench strikes the plates and the six loop nets in
+       successive blocks of one transient behind an unstruck reference
+       block, with one transient of long holds beside it, and the sample
+       after each next sample must match the reference within 0.1 mV. The
+       hold bench reads both warm-ups from one transient per hold length.
+     - strike (strike_after), and the CI time in the README

@@ -17,7 +17,7 @@ LIBERTY_TOKEN = re.compile(
 SIMPLE_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
 
 # The prelude that sets the stored state of a sequential cell ends here, well
-# ahead of the standby bench's averaging window from 0.4 us.
+# ahead of the standby bench's averaging window from 0.3 us.
 PRELUDE_NS = (20, 40)
 
 

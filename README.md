@@ -73,6 +73,7 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 | extracted | haush_ota and haush_cmfb, in every bench of every configuration |
 | model | haush_sh with its calibration path as a real-number SystemVerilog model (`model/haush_model.sv`) in Verilator, one sample a period, with parameters from block simulations at each corner |
 | logic | haush_ctrl in SystemVerilog, three full copies each with its own voter, next-state logic and clock gate; a self-checking bench around the model in Verilator, a reset test in Icarus, and the kit's stock OpenROAD flow (sky130hd), routed and timed at its slow and fast corners |
+| routed logic | the routed controller as the kit's standard cells in the standby bench: each cell type in the states that power-down holds, and the clock path to the three clock gates with its routed wire loads |
 
 ![OTA layout](doc/haush_ota_layout.png)
 ![CMFB layout](doc/haush_cmfb_layout.png)
@@ -145,6 +146,34 @@ sister is struck. The struck sample's error passes 1 LSB below 0.01 pC in
 the model at every corner, while the next sample's stays below 1 LSB up to
 1 pC, the end of the sweep.
 
+The strike bench strikes every node in one transient. After three warm-up
+cycles it runs blocks of three samples (+0.5, -0.5 and +0.5 V). The first
+block is the unstruck reference, and each later one puts 0.5 pC of electrons
+on one node 20 ns into its first hold: a top plate, a bottom plate, then cmc,
+cmref, nbias, pbias, vcasn and vcasp. A second transient, without the
+reference block, holds every sample three times as long for the settling
+definition. The third sample of every
+block must match the reference within 0.1 mV (own row), so that each block
+starts as clean as the reference did.
+
+The standby row holds the routed controller as the kit's standard cells.
+The flow writes a standby view of the routed design (`flow/standby.py`).
+It simulates the routed Verilog in Icarus with the kit's cell models,
+with pd_req high, and puts one cell of each type in each input state that
+power-down holds into the bench, weighted by its instance count (170 cells
+for 576 instances). The clock keeps toggling in power-down up to the three
+clock gates, so the clock path from clk to the gates runs in transient with
+the wire capacitance of each net from the flow's extraction. The bench
+prints the analog part, the controller's cells, the clock path and the
+instance count of each cell type beside the total. The kit's cell netlists
+carry no junction areas, so their leakage is the channel's alone, about 60
+times below the kit's Liberty at ff 100 C. At ss_cold the controller's cells
+read 2.5 uA, nearly all of it from the sixteen delay cells of the pd_req
+filter, against 0.8 nA for the same cells at ff_hot. Their long devices fall
+in a model bin that fails ngspice's parameter check at ss and 0 C, which the
+kit's set-up turns off, so that figure overstates the leakage. It is kept as
+simulated.
+
 The whole-circuit error at ss_cold is on the pending list. A full-scale step
 slews the falling output with its sink alone, 12.5 uA at ss_cold, and its
 folding node recovers from collapse for about 40 ns, so the samples at -1 and
@@ -152,7 +181,7 @@ folding node recovers from collapse for about 40 ns, so the samples at -1 and
 attempts are in the design failure notes (Design failures, section OTA), the
 best reaching 2.26 mV on the schematic.
 The same limit gives 1.99 mV at fs, 1.71 V and 0 C, one of the crossed corners
-below. The model, logic and flow rows are not built yet.
+below.
 
 The top bench runs at ngspice's default tolerances. At tt, outside CI, a run
 with reltol 1e-4 gave a whole-circuit error of 0.25 mV in place of 0.47 mV,
@@ -233,9 +262,13 @@ that measures the model, reads the flow's reports and writes the datasheet):
 `signoff/`: `haush.toml` (every row of the specification, kind models, with
 the OTA and CMFB extracted) and `haush_ota.toml` and `haush_cmfb.toml` (kind
 analog: DRC, LVS and the loop row of each drawn cell). CI runs them side by
-side through `.ci/run`. The flow bench of `haush.toml` runs the stock
-OpenROAD flow on the controller in its own folder (`make flow` does the same
-under `build/flow`), and `make datasheet RUN=build/signoff/haush` writes
+side through `.ci/run`. `make flow` runs the kit's stock OpenROAD flow on
+the controller under `build/flow` and writes the reports that the flow bench
+reads and the standby view that the standby bench simulates. `make all`
+includes it, and `make top` does not need it. In CI the flow starts first
+and runs beside the tests and the sign-off, because it takes about 6.5
+minutes. It holds `build/flow.lock` until it ends, and the flow and standby
+benches wait for that lock. `make datasheet RUN=build/signoff/haush` writes
 `doc/datasheet.md` and its curves from a finished sign-off run.
 
 The pd_req filter is a chain of sixteen of the kit's delay cells in the

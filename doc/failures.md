@@ -302,3 +302,49 @@ extracted in the entries that say so.
   then took 3.7 minutes. Building the flow in `make all` ahead of sign-off
   had cost 6.5 minutes more, so the flow bench now runs the flow in its own
   folder beside the other benches. The run time stands on the pending list.
+- The strike bench ran one unstruck transient and two struck ones (normal and
+  long holds) for each pair of nodes, and the loop nets took three such runs
+  a corner, 28 us of simulated time a corner in all. The loop-net runs were
+  own rows, so they started last. The bench now strikes the plates and the
+  six loop nets in successive blocks of one transient, behind an unstruck
+  reference block, with a second transient of long holds for the settling
+  definition: 17.7 us a corner, about 13 CPU minutes, and it starts among the
+  specification's rows. The figures moved by under 0.02 mV at tt and ss_cold.
+- The hold bench ran four transients for its two warm-ups and two hold
+  lengths. Its input repeats every four cycles, so one transient of twelve
+  cycles per hold length now gives both warm-ups (7.1 us a corner in place
+  of 11.8 us). The figure at tt moved from 0.0056 to 0.0061 mV, within the
+  1 uV to which ngspice's variable substitution rounds a held value.
+- A first version kept the short run's held values across runs by naming
+  the earlier plot (`$short_plot.held`). ngspice reads the dot as part of the
+  variable's name, so the bench gave no figure. The long holds now run
+  first and keep their values in a list variable.
+- A step limit of 4 ns in the offset bench cut a run at ss_cold from 85 to
+  69 s and moved the offsets by under 1 uV. 8 and 20 ns were slower than
+  2 ns, and in the hold and strike benches, which run gear with a tight
+  reltol, 4 ns saved only 4% and 6%, so they keep 2 ns.
+- Reading the untrimmed offset two cycles earlier, to shorten the offset
+  transient, moved it by 0.6 mV at ss_cold: the output has not settled then
+  after trim_load. The transient keeps its 5 us.
+- Running the flow in `make all` ahead of sign-off would cost 5.5 minutes:
+  the flow takes 6.5 minutes even with six threads, because detailed routing
+  keeps under two threads busy, while the tests and the other builds take
+  about one minute. CI now starts the flow first and runs it beside the
+  tests and the sign-off. The flow holds `build/flow.lock` until it ends,
+  and the flow and standby benches wait for that lock before they read what
+  it routed.
+- The first standby bench with the controller took about 400 s of CPU a
+  corner, most of it in the transient, because each of its 3 us carries the
+  1,900 transistors of the controller's view. Averaging over five periods
+  of the phases from 0.4 us, in place of ten from 1 us, gave the same
+  currents within 0.3% at ff_hot, and the bench now averages over three
+  periods from 0.3 us.
+- The first clean-clone run with all of the above (commit 19c9d4a) took
+  31.9 minutes and 214 CPU minutes. The specification's rows keep every
+  core busy until the model bench, which starts 19.4 minutes in and runs
+  7 minutes on three threads a corner. The faults then took 4.2 minutes,
+  because sign-off gives each of the three faults a third of the run's jobs
+  (two of eight), so the short model bench reran its three corners in two
+  rounds. The models configuration now runs with nine jobs, three for each
+  fault, the tests run beside the sign-off, and the strike bench's long
+  holds leave out the reference block, which nothing reads there.
