@@ -81,7 +81,7 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-f854834 (2026-12-20), which ran the whole sign-off of the three
+2f48ed2 (2026-12-20), which ran the whole sign-off of the three
 configurations. The OTA and the CMFB are simulated as extracted from their
 layouts (capacitance only), and the other leaves as schematics with estimated
 wire loads. Model rows come from the real-number model, with parameters from
@@ -95,7 +95,8 @@ specification. `doc/datasheet.md` gives the same run with its curves.
 |---|---|---|---|---|---|
 | hold error | 0.5 mV | 0.006 mV | 0.21 mV | 0.010 mV | hold |
 | next-sample error after 0.5 pC on a top or bottom plate | 1 mV | 0.007 mV | 0.20 mV | 0.011 mV | strike |
-| next-sample error after 0.5 pC on cmc, cmref, nbias, pbias, vcasn or vcasp (own) | 1 mV | 0.052 mV | 0.82 mV | 0.040 mV | strike_loops |
+| next-sample error after 0.5 pC on cmc, cmref, nbias, pbias, vcasn or vcasp (own) | 1 mV | 0.059 mV | 0.81 mV | 0.040 mV | strike |
+| sample after the next one against the unstruck reference block (own) | 0.1 mV | 0.0005 mV | 0.026 mV | 0.0002 mV | strike |
 | struck-sample error (printed) | none | 47 mV | 41 mV | 56 mV | strike |
 | offset after calibration | within 4 mV | 0.16 to 1.11 mV | -0.04 to 1.02 mV | 0.37 to 1.37 mV | offset |
 | offset at mid-code (printed) | none | -2.7 to 2.7 mV | -2.7 to 2.8 mV | -2.8 to 2.7 mV | offset |
@@ -105,7 +106,7 @@ specification. `doc/datasheet.md` gives the same run with its curves.
 | wake-up from power-down release | 4 us | 3.29 us | 3.29 us | 3.29 us | top |
 | input-referred noise at 85 C (estimate) | 250 uV rms | 151 uV | 148 uV | 157 uV | noise |
 | supply power at 5 MS/s | 2.5 mW | 0.54 mW | | | power |
-| power-down current | 10 uA | 0.016 uA | 0.003 uA | 3.1 uA | standby |
+| power-down current, with the routed controller | 10 uA | 1.49 uA | 3.87 uA | 4.84 uA | standby |
 | differential phase margin | 60 deg | 68.4 deg | 67.1 deg | 69.1 deg | stability |
 | common-mode phase margin | 45 deg | 65.5 deg | 69.3 deg | 64.6 deg | stability |
 | bias start-up with its real loads | 2 us | 0.81 us | 1.10 us | 0.56 us | startup |
@@ -165,7 +166,9 @@ for 576 instances). The clock keeps toggling in power-down up to the three
 clock gates, so the clock path from clk to the gates runs in transient with
 the wire capacitance of each net from the flow's extraction. The bench
 prints the analog part, the controller's cells, the clock path and the
-instance count of each cell type beside the total. The kit's cell netlists
+instance count of each cell type beside the total. At ff_hot the 4.84 uA
+are 3.15 uA for the analog IP, 0.05 uA for the controller's cells and
+1.65 uA for its clock path. The kit's cell netlists
 carry no junction areas, so their leakage is the channel's alone, about 60
 times below the kit's Liberty at ff 100 C. At ss_cold the controller's cells
 read 2.5 uA, nearly all of it from the sixteen delay cells of the pd_req
@@ -254,7 +257,8 @@ release at the typical corner:
 
 The tests (the controller testbench, a Yosys synthesis of the controller that
 must keep all three copies of every flip-flop, and the tests of the Python
-that measures the model, reads the flow's reports and writes the datasheet):
+that measures the model, reads the flow's reports, writes the controller's
+standby view and writes the datasheet):
 
     make test
 
@@ -266,8 +270,8 @@ side through `.ci/run`. `make flow` runs the kit's stock OpenROAD flow on
 the controller under `build/flow` and writes the reports that the flow bench
 reads and the standby view that the standby bench simulates. `make all`
 includes it, and `make top` does not need it. In CI the flow starts first
-and runs beside the tests and the sign-off, because it takes about 6.5
-minutes. It holds `build/flow.lock` until it ends, and the flow and standby
+and runs beside the tests and the sign-off, because it takes 6.5 minutes on
+its own, against one minute for the tests and the other builds. It holds `build/flow.lock` until it ends, and the flow and standby
 benches wait for that lock. `make datasheet RUN=build/signoff/haush` writes
 `doc/datasheet.md` and its curves from a finished sign-off run.
 
@@ -278,18 +282,19 @@ with the filter's delay at zero, because a delay that the logic schedules by
 itself stops ngspice with a time reversal whenever ngspice steps back in
 time.
 
-On eight cores the clean-clone run of commit f854834 took 35.1 minutes and
-237 CPU minutes, past the 30 minutes that CI aims at, which stands on the
-pending list. The run times below are the wall times of each run, with the
-machine fully loaded. The offset rows take 34 whole-circuit transients of
-about 1.9 minutes, the strikes on the loop nets nine runs of about 6
-minutes, the hold bench about 8 minutes a corner, the strike and top benches
-about 6 minutes a corner, the flow bench 10 minutes on three threads, and
-the faults 3.7 minutes after every other check. The model bench takes about
-7 minutes a corner on three threads. At ss_cold its decks took 10.2 CPU
-minutes (the struck transistor run 4.4, the plain one 2.3, the step block
-2.0, the long holds 0.9 and the other blocks 0.5), and the short bench
-model_blocks 2.5 CPU minutes. The offset bench keeps ngspice's truncation
-tolerance of 7, which ngspice lowers to 1 when XSPICE devices (the
-controller's bridges) are present; its settled offsets moved by under 20 uV
-with it. The top bench keeps 1: its held +1 V sample moved by 0.28 mV with 7.
+On eight cores the clean-clone run of commit 2f48ed2 took 26.4 minutes and
+193 CPU minutes. The run times below are the wall times of each run in it,
+with the machine fully loaded. The strike bench takes about 15 minutes a
+corner and starts at once, the hold bench about 6, the offset rows 34
+whole-circuit transients of about 2.4 minutes, the top bench 6.5 minutes a
+corner, the standby bench 2.3 to 2.9 and the model bench 6.7 minutes a
+corner on three threads. At ss_cold the model bench's decks took 9.8 CPU
+minutes (the struck transistor run 4.2, the plain one 2.5, the step block
+2.0, the long holds 0.8 and the other blocks 0.4), and the short bench
+model_blocks 2.4 CPU minutes. The faults took 1.7 minutes after every other
+check. The flow took 10.4 minutes beside the sign-off, which reached the
+flow and standby benches 18 minutes in, so neither waited for it. The
+offset bench keeps ngspice's truncation tolerance of 7, which ngspice
+lowers to 1 when XSPICE devices (the controller's bridges) are present; its
+settled offsets moved by under 20 uV with it. The top bench keeps 1: its
+held +1 V sample moved by 0.28 mV with 7.

@@ -347,4 +347,6 @@ extracted in the entries that say so.
   (two of eight), so the short model bench reran its three corners in two
   rounds. The models configuration now runs with nine jobs, three for each
   fault, the tests run beside the sign-off, and the strike bench's long
-  holds leave out the reference block, which nothing reads there.
+  holds leave out the reference block, which nothing reads there. The
+  clean-clone run of commit 2f48ed2 took 26.4 minutes and 193 CPU minutes,
+  with the faults at 1.7 minutes.
