@@ -246,8 +246,10 @@ extracted in the entries that say so.
   standard-cell transistors took 25 s to parse at ff_hot, and 1,920 took
   about 95 s). The deck now holds one cell for each type and state that
   power-down holds, found in Icarus from the routed Verilog: 170 cells with
-  1,551 transistors, plus the 19 cells of the clock path. The run at ff_hot
-  takes about 400 s of CPU, 134 s of it parsing.
+  1,551 transistors, plus the 19 cells of the clock path. That run took
+  about 400 s of CPU at ff_hot. ngspice's own timing of the controller's part
+  at ss_cold gave 8 s for loading and expanding the netlist and the rest for
+  the transient.
 
 ## Layout
 
