@@ -10,10 +10,11 @@ HAUSH strike recovery, 0.5 pC of electrons on floating nodes and loop nets in su
 
 * After three warm-up cycles the run goes in blocks of three samples: +0.5 V
 * (struck), -0.5 V (next) and +0.5 V (after next). The first block is the
-* unstruck reference (reference=1), and each later block strikes one node 20 ns
-* into the hold of its first sample. Each digit of struck names a node, in block order: 1 a
-* top plate (sister gate), 2 a bottom plate, 3 cmc, 4 cmref, 5 nbias, 6 pbias,
-* 7 vcasn, 8 vcasp. The preset ends 400 ns in, inside the warm-up.
+* unstruck reference (reference=1), and each later block strikes one node
+* 20 ns into the hold of its first sample. Each digit of struck names a node,
+* in block order: 1 a top plate (sister gate), 2 a bottom plate, 3 cmc,
+* 4 cmref, 5 nbias, 6 pbias, 7 vcasn, 8 vcasp. The preset ends 400 ns in,
+* inside the warm-up.
 .param struck=12345678 qstrike=0.5p charge_time=195p warm=3 reference=1
 .param digits={floor(log10(struck)) + 1}
 .func digit(i) {floor(struck / pwr(10, digits - 1 - i)) - 10 * floor(struck / pwr(10, digits - i))}
