@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := haush_ota haush_cmfb
 CONFIGS := haush $(DRAWN)
 
-.PHONY: all analog python netlists rtl model layouts extracted pictures flow test test-rtl test-flops test-datasheet test-model test-flow top signoff datasheet clean
+.PHONY: all analog python netlists rtl model layouts extracted pictures flow test test-rtl test-flops test-datasheet test-model test-flow top crossings signoff datasheet clean
 
 all: analog flow
 
@@ -108,6 +108,13 @@ test-flow: python
 # main job: the whole circuit from power-down release at the typical corner
 top: analog
 	signoff sim signoff/haush.toml top --corner tt
+
+# crossed corners, run outside CI; the README quotes build/crossings/spec/table.md
+CROSSINGS := ss_hot,ss_cold_rclow,ff_cold,ff_hot_low,ff_hot_rchigh,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
+JOBS ?= 8
+
+crossings: analog
+	signoff sim -j $(JOBS) --out build/crossings benches/crossings.toml ota stability startup top --corner $(CROSSINGS)
 
 signoff: all
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
