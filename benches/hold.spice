@@ -14,7 +14,7 @@ HAUSH hold error, 0.5 V differential steps into the MDAC load
 * warm-up cycles, because the input repeats every four cycles. The figure
 * stands only if doubling the warm-up moves it by less than 0.05 mV. The long
 * holds outlive their run as a list, because let writes into the run's plot.
-save outp outn xloadp.near xloadn.near xsh.foldp xsh.foldn
+save outp outn xloadp.near xloadn.near foldp foldn
 set long = ( )
 foreach stretch 3 1
   let hold_time = 95e-9 * $stretch
@@ -59,10 +59,10 @@ end
 * lowest folding node over every step of the normal holds
 let tfirst = 4 * cycle
 let level = 0
-meas tran level min v(xsh.foldp) from=$&tfirst to=$&tstop
+meas tran level min v(foldp) from=$&tfirst to=$&tstop
 let fold_low_v = level
 let level = 0
-meas tran level min v(xsh.foldn) from=$&tfirst to=$&tstop
+meas tran level min v(foldn) from=$&tfirst to=$&tstop
 if level < fold_low_v
   let fold_low_v = level
 end

@@ -36,6 +36,7 @@ rinn inn_s vinn 50
 xip vinp vinn outp outn vcmi vcmo ph1 ph1e ph2 cal pd preset t4 t3 t2 t1 t0 comp vdd 0 haush
 xloadp outp vcmo sample sample_b park vdd 0 mdac_load
 xloadn outn vcmo sample sample_b park vdd 0 mdac_load
+.csparam supply={vdd}
 
 .control
 save outp outn cal ready pd t4 t3 t2 t1 t0 vinp vinn vcmi xip.p1e xip.xsh.gpa xip.xsh.bpa xip.xsh.xcore.xpa.input_gate xip.xsh.xcore.xpa.flip_gate
@@ -92,11 +93,12 @@ let stress[6] = vecmax(abs(v(xip.p1e) - v(xip.xsh.gpa)))
 let stress[7] = vecmax(abs(v(xip.p1e) - v(vcmi)))
 let stress[8] = vecmax(abs(v(vcmi) - v(xip.xsh.gpa)))
 let switch_max_v = vecmax(stress)
+let switch_headroom_mv = 1000 * (supply - switch_max_v)
 print stress
 
 let offset_mv = 1000 * offset
 let error_mv = 1000 * worst
-print offset_mv wakeup_us error_mv switch_max_v
+print offset_mv wakeup_us error_mv switch_max_v switch_headroom_mv
 
 * traces for the datasheet, every 5 ns
 let vin = v(vinp) - v(vinn)

@@ -4,16 +4,17 @@
 + t4 t3 t2 t1 t0 nbias pbias vcasn vcasp ntrim cmref pd vdd vss
 xcore vinp vinn outp outn vcmi vcmo p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b
 + t4 t3 t2 t1 t0 nbias pbias vcasn vcasp ntrim cmref pd vdd vss
-+ gpa gpb gna gnb gpa gpb gna gnb cmc cmc bpa haush_sh_core
++ gpa gpb gna gnb gpa gpb gna gnb cmc cmc bpa foldp foldn haush_sh_core
 .ends haush_sh
 
 * The core keeps the top plates (gpa..gnb) apart from the OTA inputs (ipa..inb),
 * and the CMFB output (cmc_sense) apart from the OTA's control input (cmc_ota).
 * haush_sh joins them; benches use the core alone to break the loops there, to tie
-* floating nets for an operating point, or to strike a top or bottom plate (bpa).
+* floating nets for an operating point, or to strike a top or bottom plate (bpa)
+* or a folding node.
 .subckt haush_sh_core vinp vinn outp outn vcmi vcmo p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b
 + t4 t3 t2 t1 t0 nbias pbias vcasn vcasp ntrim cmref pd vdd vss
-+ gpa gpb gna gnb ipa ipb ina inb cmc_sense cmc_ota bpa
++ gpa gpb gna gnb ipa ipb ina inb cmc_sense cmc_ota bpa foldp foldn
 
 * sister paths, A and B on each input
 xpa vinp outp gpa bpa vcmi p1 p1_b p1e p1e_b p2 p2_b vdd vss haush_path

@@ -51,7 +51,8 @@ C {devices/lab_pin.sym} 320 230 0 1 {name=l19 sig_type=std_logic lab=input_top}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l20 sig_type=std_logic lab=input_pgate}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l21 sig_type=std_logic lab=input_gate}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l22 sig_type=std_logic lab=input_top}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=Minput_pull L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=Minput_pull L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long, so that at turn-off it cannot push current through the hold device into the boosted node} 670 160 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l24 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l25 sig_type=std_logic lab=input_pgate}
@@ -119,7 +120,8 @@ C {devices/lab_pin.sym} 320 1030 0 1 {name=l65 sig_type=std_logic lab=flip_top}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l66 sig_type=std_logic lab=flip_pgate}
 C {devices/lab_pin.sym} 320 970 0 1 {name=l67 sig_type=std_logic lab=flip_gate}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l68 sig_type=std_logic lab=flip_top}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=Mflip_pull L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=Mflip_pull L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long, so that at turn-off it cannot push current through the hold device into the boosted node} 670 960 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l70 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l71 sig_type=std_logic lab=flip_pgate}

@@ -13,6 +13,6 @@ xbias low nbias pbias vcasn vcasp ntrim npre cmref vdd 0 haush_bias
 xdrv ph1 ph1e ph2 low low preset p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b en strobe vdd 0 haush_drv
 xsh vinp vinn outp outn vcmi vcmo p1 p1_b p1e p1e_b p2 p2_b q2 q2_b pre pre_b
 + t4 low low low low nbias pbias vcasn vcasp ntrim cmref low vdd 0
-+ gpa gpb gna gnb ipa ipb ina inb cmc cmc_ota bpa haush_sh_core
++ gpa gpb gna gnb ipa ipb ina inb cmc cmc_ota bpa foldp foldn haush_sh_core
 xloadp outp vcmo sample sample_b park vdd 0 mdac_load
 xloadn outn vcmo sample sample_b park vdd 0 mdac_load

@@ -42,7 +42,7 @@ istrike_12 gpa 0 exp(0 {struck*1p/charge_time} {12*tcyc+tstrike} 5p {12*tcyc+tst
 
 .control
 set num_threads=1
-save outp outn xsh.foldp xsh.foldn cmc gpa xsh.xpa.flip_gate xsh.xpa.input_gate xsh.xota.tail
+save outp outn foldp foldn cmc gpa xsh.xpa.flip_gate xsh.xpa.input_gate xsh.xota.tail
 set numdgt=12
 let run = $RUN
 let samples = 8
@@ -64,14 +64,14 @@ wrdata vout.dat vout
 if run = 0
   let fold_low_v = 10
   let low = 0
-  meas tran low min v(xsh.foldp) from=400e-9 to=$&tstop
+  meas tran low min v(foldp) from=400e-9 to=$&tstop
   let fold_low_v = low
-  meas tran low min v(xsh.foldn) from=400e-9 to=$&tstop
+  meas tran low min v(foldn) from=400e-9 to=$&tstop
   if low < fold_low_v
     let fold_low_v = low
   end
   print fold_low_v
-  wrdata waves.dat vout v(xsh.foldp) v(xsh.foldn) v(cmc) v(gpa) v(xsh.xpa.flip_gate) v(xsh.xpa.input_gate) v(xsh.xota.tail)
+  wrdata waves.dat vout v(foldp) v(foldn) v(cmc) v(gpa) v(xsh.xpa.flip_gate) v(xsh.xpa.input_gate) v(xsh.xota.tail)
 end
 .endc
 .end

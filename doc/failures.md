@@ -70,6 +70,13 @@ extracted in the entries that say so.
   resistor three copies of the first cut in parallel. A single resistor a
   third as long missed, because the resistor heads do not scale and the
   folding nodes moved by up to 15 mV. Start-up is now 1.10 us at ss_cold.
+- 0.5 pC of holes on pbias 20 ns into the hold put 53.7 mV on the struck
+  sample and 2.40 mV on the next one at tt (strike_holes bench, OTA and CMFB
+  extracted). Holes push pbias up and turn its cascoded diode off, so only the
+  5.5 uA pull-down of the generator discharged the 2 pF decoupling and the
+  folding sources' gates, and the diode's own time constant then took about
+  70 ns more. The generator now runs at 22 uA with every device four times as
+  wide, and the same strike gives 0.11 mV and 0.006 mV.
 - cmref from its own mirror missed the balance point of cmc by +11 mV at
   ss_cold and -11 mV at ff_hot. It now comes from a half-scale replica of one
   output branch (folding source, its share of the tail, of the trim DAC and of
@@ -124,6 +131,15 @@ extracted in the entries that say so.
 - At turn-off the switch gate lagged the falling bootstrap capacitor, and the
   flip bootstrap drew about 90 mV from vout. The tracking device is now
   0.5/0.3 and the pass PMOS 6 um wide.
+- The boosted gates of the flip and input switches reached 1.73 V and 1.711 V
+  above their channels at ss_cold (top bench), against a 1.71 V supply. The
+  steady boost is 1.59 V. At turn-off the pull-up of the pass PMOS gate turned
+  on as p2 fell, while the hold device, whose gate was still boosted, tied that
+  gate to the capacitor's bottom plate, so the pull-up drove about 0.2 V into
+  the floating capacitor before the reset caught its bottom plate. The
+  pull-ups are now 1/1 in place of 1/0.15, and the worst terminal voltage is
+  1.59 V at ss_cold. A weak pull-up only delays the pass device's turn-off,
+  and the gate then falls with the capacitor.
 
 ## Calibration comparator
 
