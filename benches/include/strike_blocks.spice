@@ -8,7 +8,7 @@
 * 4 cmref, 5 nbias, 6 pbias, 7 vcasn, 8 vcasp, 9 foldp, 0 foldn. A code of 0
 * strikes nothing. Holes go only to nets with a p+ drain or source on them.
 * The preset ends 400 ns in, inside the warm-up.
-.param qstrike=0.5p charge_time=195p warm=3 reference=1
+.param qstrike=0.5p charge_time=195p warm=3 reference=1 span=3
 .func count(code) {(code > 0) * (floor(log10(max(code, 1))) + 1)}
 .func dig(code, i) {floor(code / pwr(10, count(code) - 1 - i)) - 10 * floor(code / pwr(10, count(code) - i))}
 .func at(code, i, node) {(i < count(code)) * (dig(code, i) == node)}
@@ -18,7 +18,7 @@
 .func place(code, node) {at(code, 0, node) + 2 * at(code, 1, node) + 3 * at(code, 2, node)
 + + 4 * at(code, 3, node) + 5 * at(code, 4, node) + 6 * at(code, 5, node) + 7 * at(code, 6, node)
 + + 8 * at(code, 7, node) + 9 * at(code, 8, node) + 10 * at(code, 9, node)}
-.func tstrike(block) {(warm + 3 * (block - 1 + reference)) * tcyc + thold_start + 20n}
+.func tstrike(block) {(warm + span * (block - 1 + reference)) * tcyc + thold_start + 20n}
 .func electrons(node) {present(struck, node) * qstrike / charge_time}
 .func holes_in(node) {present(holes, node) * qstrike / charge_time}
 .func telectrons(node) {tstrike(place(struck, node))}
@@ -45,19 +45,20 @@ istrike_h8 0 vcasp exp(0 {holes_in(8)} {tholes(8)} 5p {tholes(8)} 200p)
 istrike_h9 0 foldp exp(0 {holes_in(9)} {tholes(9)} 5p {tholes(9)} 200p)
 istrike_h0 0 foldn exp(0 {holes_in(0)} {tholes(0)} 5p {tholes(0)} 200p)
 
-* input +0.5 V differential, -0.5 V in every sample whose cycle is one past a
-* multiple of three, changed in the middle of the hold before it
+* input +0.5 V differential, -0.5 V in the second sample of every block,
+* changed in the middle of the hold before it
+.param tfirst={thold_start + thold/2 + tcyc * (warm - span * floor(warm / span))}
 vincm incm 0 0.9
-vstep_p inp_s incm pulse(0.25 -0.25 {thold_start+thold/2} 1n 1n {tcyc-1n} {3*tcyc})
-vstep_n inn_s incm pulse(-0.25 0.25 {thold_start+thold/2} 1n 1n {tcyc-1n} {3*tcyc})
+vstep_p inp_s incm pulse(0.25 -0.25 {tfirst} 1n 1n {tcyc-1n} {span*tcyc})
+vstep_n inn_s incm pulse(-0.25 0.25 {tfirst} 1n 1n {tcyc-1n} {span*tcyc})
 rinp inp_s vinp 50
 rinn inn_s vinn 50
 
 .control
-* One run with every hold three times as long and no reference block, then one
-* with normal holds. Each sample ends 5.5 ns before its cycle does. The long
-* holds' next samples outlive their run as a list, because let writes into the
-* run's plot.
+* One run with every hold three times as long, no reference block and no
+* after-next samples (blocks of two), then one with normal holds. Each sample
+* ends 5.5 ns before its cycle does. The long holds' next samples outlive their
+* run as a list, because let writes into the run's plot.
 save outp outn gpa bpa cmc cmref nbias pbias vcasn vcasp foldp foldn vcmi vinp p1e
 + xsh.xota.tail xsh.xpa.input_gate xsh.xpa.flip_gate
 set names = ( foldn gpa bpa cmc cmref nbias pbias vcasn vcasp foldp )
@@ -75,14 +76,17 @@ set long = ( )
 foreach stretch 3 1
   let hold_time = 95e-9 * $stretch
   let reference = 0
+  let span = 2
   if $stretch = 1
     let reference = 1
+    let span = 3
   end
   alterparam thold=$&hold_time
   alterparam reference=$&reference
+  alterparam span=$&span
   reset
   let cycle = 105e-9 + hold_time
-  let samples = 3 * (blocks - 1 + reference)
+  let samples = span * (blocks - 1 + reference)
   let tstop = (warm + samples) * cycle
   tran 0.5n $&tstop 0 2n
   let vout = v(outp) - v(outn)
@@ -100,7 +104,7 @@ foreach stretch 3 1
   if $stretch = 3
     let k = 0
     while k < blocks - 1
-      let value = held[3 * k + 1]
+      let value = held[2 * k + 1]
       set long = ( $long "$&value" )
       let k = k + 1
     end
