@@ -114,7 +114,7 @@ CROSSINGS := ss_hot,ss_cold_rclow,ff_cold,ff_hot_low,ff_hot_rchigh,sf_cold_low,s
 JOBS ?= 8
 
 crossings: analog
-	signoff sim -j $(JOBS) --out build/crossings benches/crossings.toml ota stability startup top --corner $(CROSSINGS)
+	signoff sim -j $(JOBS) --samples 0 --out build/crossings benches/crossings.toml ota stability startup top --corner $(CROSSINGS)
 
 signoff: all
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done

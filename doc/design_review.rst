@@ -92,12 +92,15 @@ Where a case is not covered yet, the table says so and gives the reason.
      - medium
      - The supply rule fails by construction in a bootstrapped switch.
      - The rule covers gate-source, gate-drain and drain-source at every
-       instant. Edges of the bootstrap turn-on reach 20 to 80 mV above the
-       supply for tens of picoseconds.
-     - top and strike print the worst gate-source, gate-drain and
-       drain-source voltage of one path's three switches (switch_max_v). A
-       bottom-plate strike still puts up to 1.99 V across the off input
-       switch at ff_hot, which is the case this row describes.
+       instant. At turn-off the pull-up of the pass gate used to drive the
+       floating bootstrap capacitor about 0.2 V up through the hold device,
+       which put a flip switch's gate 1.73 V above its channel at ss_cold.
+       The pull-ups are now 1/1, and the worst figure is 1.59 V there.
+     - top (own row switch_stress: the supply less the worst gate-source,
+       gate-drain and drain-source voltage of one path's three switches,
+       at least 0). The strike benches print the same worst voltage and the
+       time for which it exceeds the supply, which a bottom-plate strike
+       causes across the off input switch.
    * - R10
      - medium
      - With free outputs in track the open-loop OTA rails and every hold slews.
@@ -318,42 +321,56 @@ Where a case is not covered yet, the table says so and gives the reason.
        falling output with its sink alone (12.5 uA at ss_cold), and its
        folding node recovers from collapse for about 40 ns, so the -1 V and
        +1 V samples end short.
-     - Not fixed. A slew boost and a smaller compensation together reached
-       2.26 mV at ss_cold on the schematic. The failure notes list the
-       attempts. Both cases stand on the pending list.
+     - Not fixed. Eight attempts are in the failure notes: five sizing
+       changes, the best 2.26 mV at ss_cold on the schematic, and three
+       changes of the output branch's structure (a 60 uA branch with
+       regulated NMOS cascodes, a recycling folded cascode and a
+       zero-quiescent slew boost). The recycling folded cascode reached
+       1.67 mV at ss_cold and 0.96 mV at fs, 1.71 V, 0 C, and each structure
+       broke the gain at the swing ends or the stability of the loops. Each
+       left a slow tail after the slew, which follows the output common mode
+       and not the bias lines. Both cases stand on the pending list.
      - top at ss_cold; fs, 1.71 V, 0 C run once outside CI
    * - X2
      - medium
      - At 1.71 V and 85 C the OTA gain at the swing ends falls to 57.9 dB
        (ff) and 64.2 dB (ss), below the 72 dB of its own row, because the
        PMOS cascodes run out of headroom at 1.35 V.
-     - Not fixed; the whole-circuit error there stays at 0.61 and 0.86 mV.
-       Listed on the pending list.
-     - ota and top, run once outside CI
+     - Not fixed. make crossings on commit eade6d2 gives 58.2 dB (ff,
+       1.71 V, 85 C), 62.3 dB (ss, 1.71 V, 85 C), 66.8 dB (ss, 1.71 V, 0 C,
+       low R and C) and 70.2 dB (fs, 1.71 V, 0 C), with whole-circuit errors
+       of 0.59, 0.90, 0.86 and 2.45 mV. Listed on the pending list.
+     - make crossings (ota and top), run outside CI
    * - X3
      - low
-     - The other crossings (ss at 85 C; ff at 0 C; ss with low and ff with high
-       resistors and capacitors; sf at both ends) met every row of the ota,
-       startup, stability and top benches that was run there.
+     - The other crossings (ff at 0 C and 1.89 V, ff at 85 C with high
+       resistors and capacitors, sf at both ends, fs at 85 C and 1.89 V) met
+       every row of the ota, startup, stability and top benches that was run
+       there, on commit eade6d2 as on earlier designs.
      - None needed.
-     - ota, startup, stability and top, run once outside CI
+     - make crossings (ota, startup, stability and top), run outside CI
    * - V9
      - high
      - 0.5 pC of holes on pbias 20 ns into the hold of a +0.5 V sample spoils
        the next sample by 1.81 mV at tt, against the 1 mV of the strike row.
        The strike_loops row strikes the loop nets with electrons only.
-     - Not fixed yet. The loop nets that touch a p+ drain (pbias, vcasp,
-       foldp, foldn, and cmc where a PMOS switch touches it) must be struck
-       with holes, and the bias must recover within one track. It stands on
-       the pending list.
-     - not covered; strike_loops strikes electrons only
+     - Every net is now struck with the polarity that its junctions collect.
+       The strike_holes bench puts holes on cmref, nbias, pbias, vcasn and
+       vcasp, which each carry a PMOS drain in the bias cell, and on both
+       folding nodes. cmc touches only NMOS diffusions in the drawn CMFB, so
+       it gets electrons alone. The pbias generator runs at 22 uA in place of
+       5.5 uA, so its diode pulls pbias back within one track, and holes on
+       pbias now move the next sample by 0.006 mV at tt.
+     - strike_holes (own rows strike_holes and strike_holes_after), strike
+       (electrons on the folding nodes as well)
    * - X4
      - medium
      - The whole-circuit error at fs, 1.71 V and 0 C is 2.16 mV on the landed
        design, where the crossing table gave 1.99 mV from an earlier design.
-     - Not fixed. It belongs to the full-scale slewing of X1 and stands on
-       the pending list with it.
-     - top at the crossing, run once outside CI
+     - Not fixed. It belongs to the full-scale slewing of X1. The crossings
+       are now a make target (make crossings), and its run on commit eade6d2
+       gives 2.45 mV there. It stands on the pending list.
+     - make crossings, run outside CI, its figures in the README
    * - W1
      - high
      - The transistors' hold errors are so small at tt and ff_hot that a model

@@ -184,12 +184,15 @@ simulated.
 
 The whole-circuit error at ss_cold is on the pending list. A full-scale step
 slews the falling output with its sink alone, 12.5 uA at ss_cold, and its
-folding node recovers from collapse for about 40 ns, so the samples at -1 and
-+1 V end about 4.7 mV short. The 0.5 V step of the hold row settles. Five
-attempts are in the design failure notes (Design failures, section OTA), the
-best reaching 2.26 mV on the schematic.
-The same limit gives 1.99 mV at fs, 1.71 V and 0 C, one of the crossed corners
-below.
+folding node sits at its clamp for about 50 ns. The output then settles
+with a slow tail that follows the output common mode, so the samples at -1
+and +1 V end about 4.7 mV short. The 0.5 V step of the hold row settles.
+Eight attempts are in the design failure notes (Design failures, section
+OTA): five sizing changes, the best reaching 2.26 mV on the schematic, and
+three changes of the output branch's structure. The best of those, a
+recycling folded cascode, reached 1.67 mV on the schematic but lost the gain
+at the swing ends, so none is kept. The same limit gives 2.45 mV at fs,
+1.71 V and 0 C, one of the crossed corners below.
 
 The top bench runs at ngspice's default tolerances. At tt, outside CI, a run
 with reltol 1e-4 gave a whole-circuit error of 0.25 mV in place of 0.47 mV,
@@ -198,26 +201,28 @@ about 0.2 mV of numerical error.
 
 ### Crossed corners
 
-The ota, startup, stability and top benches were run once outside CI, on the
-design of commit cf248c2 (the CMFB clamp was 2 um then), at nine crossings of
-the specification's ranges.
+`make crossings` runs the ota, startup, stability and top benches at nine
+crossings of the specification's ranges, outside CI (`benches/crossings.toml`
+adds the corners to the main configuration). Its run on commit eade6d2, with
+the OTA and CMFB extracted and no mismatch samples, took 7 minutes on six
+cores and gave:
 
 | crossing | process | supply | temperature | R and C | OTA gain at the ends | start-up | DM / CM margin | whole-circuit error |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.71 V | 85 C | high | 64.2 dB | 0.87 us | 70.7 / 67.9 deg | 0.86 mV |
-| ss_cold_rclow | ss | 1.71 V | 0 C | low | 70.3 dB | 0.73 us | 63.5 / 70.3 deg | 0.65 mV |
-| ff_cold | ff | 1.89 V | 0 C | low | 83.2 dB | 0.66 us | 66.4 / 64.0 deg | 0.22 mV |
-| ff_hot_low | ff | 1.71 V | 85 C | low | 57.9 dB | 0.57 us | 68.3 / 65.1 deg | 0.61 mV |
-| ff_hot_rchigh | ff | 1.89 V | 85 C | high | 83.6 dB | 0.85 us | 72.5 / 64.9 deg | 0.37 mV |
-| sf_cold_low | sf | 1.71 V | 0 C | typical | 72.6 dB | 0.93 us | 67.8 / 64.7 deg | 0.25 mV |
-| sf_hot_high | sf | 1.89 V | 85 C | typical | 76.8 dB | 0.72 us | 70.9 / 64.3 deg | 0.30 mV |
-| fs_cold_low | fs | 1.71 V | 0 C | typical | 77.2 dB | 0.84 us | 64.9 / 68.9 deg | 1.99 mV |
-| fs_hot_high | fs | 1.89 V | 85 C | typical | 83.5 dB | 0.65 us | 69.7 / 66.2 deg | 0.31 mV |
+| ss_hot | ss | 1.71 V | 85 C | high | 62.3 dB | 0.44 us | 71.5 / 67.9 deg | 0.90 mV |
+| ss_cold_rclow | ss | 1.71 V | 0 C | low | 66.8 dB | 0.34 us | 64.9 / 70.0 deg | 0.86 mV |
+| ff_cold | ff | 1.89 V | 0 C | low | 78.4 dB | 0.31 us | 65.9 / 64.1 deg | 0.35 mV |
+| ff_hot_low | ff | 1.71 V | 85 C | low | 58.2 dB | 0.27 us | 68.1 / 65.2 deg | 0.59 mV |
+| ff_hot_rchigh | ff | 1.89 V | 85 C | high | 80.8 dB | 0.40 us | 72.2 / 65.2 deg | 0.32 mV |
+| sf_cold_low | sf | 1.71 V | 0 C | typical | 74.0 dB | 0.47 us | 64.9 / 65.3 deg | 0.34 mV |
+| sf_hot_high | sf | 1.89 V | 85 C | typical | 77.1 dB | 0.35 us | 69.3 / 65.4 deg | 0.29 mV |
+| fs_cold_low | fs | 1.71 V | 0 C | typical | 70.2 dB | 0.40 us | 68.4 / 68.6 deg | 2.45 mV |
+| fs_hot_high | fs | 1.89 V | 85 C | typical | 74.6 dB | 0.30 us | 71.7 / 65.7 deg | 0.39 mV |
 
 Two cases miss and stand on the pending list: the whole-circuit error at fs,
-1.71 V and 0 C, and the OTA gain below its 72 dB row at 1.71 V (85 C, and ss
-with low R and C at 0 C), where the PMOS cascodes run out of headroom at
-1.35 V.
+1.71 V and 0 C, and the OTA gain below its 72 dB row at the four 1.71 V
+crossings other than sf, where the PMOS cascodes run out of headroom at
+1.35 V. Every switch keeps at least 124 mV below the supply at every crossing.
 
 ## Using it
 

@@ -50,6 +50,34 @@ extracted in the entries that say so.
 | 4 | compensation 0.5 pF and 0.75 pF in place of 1 pF | 2.8 and 3.4 mV | differential margin 56 and 63.7 degrees at ss_cold on the schematic |
 | 5 | the 1:8 slew boost with 0.75 pF of compensation | 2.26 mV | differential margin 63.2 degrees on the schematic, six more devices |
 
+Three changes of the output branch's structure were then built on the
+schematic, each with its bias replica and generators resized to match, and
+run on the top bench at ss_cold and at the crossing fs, 1.71 V, 0 C, on the
+OTA gain bench at every corner and crossing, and on the stability, hold,
+power, noise and start-up benches. None is kept, because each breaks a row
+that today's OTA meets.
+
+| attempt | change | error at ss_cold and at fs, 1.71 V, 0 C | what failed |
+|---|---|---|---|
+| 6 | output branches at about 60 uA (folding sources 174/1, PMOS cascodes 120/0.5), 60% of each sink on nbias, LVT NMOS cascodes regulated by a PMOS booster with 1 pF on its output | 3.57 mV, not run | gain at the swing ends 70.2 dB at tt, one seed at ss_cold latched, 47.3 dB worst seed at tt; with the whole 3x sink on cmc the common-mode margin went negative |
+| 7 | recycling folded cascode: each sister split into a half on its own folding node and a half into a PMOS diode mirrored 3x into the other folding node, a fixed share from pbias, cross-coupled pair removed, 1.7 pF of compensation | 1.67 and 0.96 mV | gain at the swing ends 63.1 dB at ss_cold and 55.9 to 63.3 dB at the 1.71 V crossings, 58.7 dB worst seed at ss_cold, the stability transient stopped at ff_hot, and the output common mode had to be held about 50 mV low through the replica |
+| 8 | zero-quiescent slew boost: each clamp's current copied 1:1, sunk 4x from the falling side below its NMOS cascode and pushed 6x into the rising output, with bleeds that turn it off after the step | 2.88 and 1.32 mV | the slow tail below remained; the gain at the 1.71 V crossings stayed at 57.3 to 67.9 dB, and folding sources 488/2 that lifted it to 70.5 dB cost 12 to 14 degrees of differential margin |
+
+Each attempt shortened the slew, and each left a slow tail after it. A deck
+run outside CI holds +-1 V steps of the hold configuration for 285 ns and
+reads them against their own end. On such a step at ss_cold with today's OTA
+(schematic leaves, bias and CMFB included), the folding node of the falling
+side sits at its clamp from 2 to 50 ns into the hold. At 60 ns the output is
+16 mV short, and the rest decays with a time constant of 25 to 30 ns up to
+95 ns and 12 ns after that, although the differential loop crosses at 57 MHz
+with 68 degrees. The output common mode climbs 86 mV during the slew, ends it
+18 mV low and returns with the same slow time constant, and the differential
+error stays near 0.38 times the common-mode error throughout. Holding every
+bias line with an ideal source, or replacing the trim DAC by ideal currents,
+changed the error at 95 ns by less than 0.2 mV. The slow mode is therefore in
+the OTA and its common-mode loop and not in the bias, and a structure that
+removes the common-mode excursion of the slew is the next thing to try.
+
 ## Trim DAC
 
 - Binary ratios were off by up to 30%, because the kit's models are binned by
