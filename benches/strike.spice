@@ -1,4 +1,4 @@
-HAUSH strike recovery, 0.5 pC of electrons on floating nodes and loop nets in successive holds
+HAUSH strike recovery, 0.5 pC of electrons or holes on floating nodes and loop nets in successive holds
 .include include/references.spice
 .include include/phases.spice
 .include include/load_phases.spice
@@ -7,6 +7,6 @@ HAUSH strike recovery, 0.5 pC of electrons on floating nodes and loop nets in su
 .include include/joined.spice
 .include ../spice/haush_sh.spice
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
-.param struck=1234567890 holes=0
+.param struck=1234567890 holes=4567890
 .include include/strike_blocks.spice
 .end

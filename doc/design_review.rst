@@ -328,8 +328,11 @@ Where a case is not covered yet, the table says so and gives the reason.
        zero-quiescent slew boost). The recycling folded cascode reached
        1.67 mV at ss_cold and 0.96 mV at fs, 1.71 V, 0 C, and each structure
        broke the gain at the swing ends or the stability of the loops. Each
-       left a slow tail after the slew, which follows the output common mode
-       and not the bias lines. Both cases stand on the pending list.
+       left a slow tail after the slew, which runs outside CI traced to the
+       PMOS side of the output branch: the rising side's folding source
+       falls into triode within the 0.36 V left at 1.35 V and 1.71 V, and
+       the same step settles with a 1.89 V supply. Both cases stand on the
+       pending list.
      - top at ss_cold; fs, 1.71 V, 0 C run once outside CI
    * - X2
      - medium
@@ -355,14 +358,16 @@ Where a case is not covered yet, the table says so and gives the reason.
        the next sample by 1.81 mV at tt, against the 1 mV of the strike row.
        The strike_loops row strikes the loop nets with electrons only.
      - Every net is now struck with the polarity that its junctions collect.
-       The strike_holes bench puts holes on cmref, nbias, pbias, vcasn and
+       The strike bench also puts holes on cmref, nbias, pbias, vcasn and
        vcasp, which each carry a PMOS drain in the bias cell, and on both
        folding nodes. cmc touches only NMOS diffusions in the drawn CMFB, so
-       it gets electrons alone. The pbias generator runs at 22 uA in place of
+       it gets electrons alone. The pbias generator runs at 11 uA in place of
        5.5 uA, so its diode pulls pbias back within one track, and holes on
-       pbias now move the next sample by 0.006 mV at tt.
-     - strike_holes (own rows strike_holes and strike_holes_after), strike
-       (electrons on the folding nodes as well)
+       pbias now move the next sample by 0.029 mV at tt. The nbias
+       generator runs at 10 uA for the same reason, because holes on nbias
+       moved the next sample by 0.95 mV at ss_cold.
+     - strike (own rows strike_holes, strike_loops and strike_after, with
+       electrons on the folding nodes as well)
    * - X4
      - medium
      - The whole-circuit error at fs, 1.71 V and 0 C is 2.16 mV on the landed
@@ -453,9 +458,10 @@ Where a case is not covered yet, the table says so and gives the reason.
      - medium
      - CI took 35.5 minutes, and the drawn path and bias will add about 20 CPU
        minutes with their own configurations.
-     - The strike bench strikes the plates and the six loop nets in
-       successive blocks of one transient behind an unstruck reference
-       block, with one transient of long holds beside it, and the sample
+     - The strike bench strikes the plates, the loop nets and the folding
+       nodes, with electrons and with holes, in successive blocks of one
+       transient behind an unstruck reference block, with one transient of
+       long holds in blocks of two beside it, and the sample
        after each next sample must match the reference within 0.1 mV. The
        hold bench reads both warm-ups from one transient per hold length.
      - strike (strike_after), and the CI time in the README

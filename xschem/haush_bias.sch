@@ -85,35 +85,35 @@ C {devices/lab_pin.sym} -180 470 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -220 440 0 0 {name=l50 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} -180 440 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {tail and output sink reference} 40 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MPNB L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MPNB L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -530 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -470 0 1 {name=l53 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l54 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -360 0 0 {name=MNB L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -360 0 0 {name=MNB L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -390 0 1 {name=l56 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -360 0 0 {name=l58 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 120 -360 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {1 uA/um like the tail} 160 -370 0 0 0.25 0.25 {}
+T {1 uA/um like the tail, 10 uA so that nbias recovers from holes within one track} 160 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MZNB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l60 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 120 -190 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -220 0 0 {name=l62 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 120 -220 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {folding source reference, 22 uA so that pbias recovers from 0.5 pC of holes within one track} 300 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -500 0 0 {name=MPB L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {folding source reference, 11 uA so that pbias recovers from 0.5 pC of holes within one track} 300 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -500 0 0 {name=MPB L=1 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -530 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -470 0 1 {name=l65 sig_type=std_logic lab=pbcas}
 C {devices/lab_pin.sym} 340 -500 0 0 {name=l66 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l67 sig_type=std_logic lab=vdd}
 T {replica of the folding source at its own Vds} 420 -510 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -360 0 0 {name=MPBC L=0.5 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -360 0 0 {name=MPBC L=0.5 W=22 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -390 0 1 {name=l68 sig_type=std_logic lab=pbcas}
 C {devices/lab_pin.sym} 380 -330 0 1 {name=l69 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 340 -360 0 0 {name=l70 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 380 -360 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -220 0 0 {name=MNPB L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -220 0 0 {name=MNPB L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -250 0 1 {name=l72 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 380 -190 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 -220 0 0 {name=l74 sig_type=std_logic lab=ngate}

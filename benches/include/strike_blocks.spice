@@ -198,14 +198,17 @@ meas tran seconds integ above
 let above_supply_ns = 1e9 * seconds
 
 * errors against the reference block and, for the next sample, against the
-* holds three times as long, for the plates (electrons on nodes 1 and 2) and
-* the loop nets
+* holds three times as long: the plates (electrons on nodes 1 and 2), the
+* loop nets struck with electrons, and every net struck with holes
 let plate_struck = 0
 let plate_next = 0
 let loop_struck = 0
 let loop_next = 0
+let hole_struck = 0
+let hole_next = 0
 let after_error_mv = 0
 let plates = 0
+let loops = 0
 let k = 1
 while k < blocks
   let first = 3 * k
@@ -226,23 +229,33 @@ while k < blocks
   let on_plate = 0
   if nodes[k] > 0
     if nodes[k] < 3
-      let on_plate = 1 - from_holes[k]
+      let on_plate = 1
     end
   end
-  if on_plate = 1
-    let plates = plates + 1
-    if struck_error > plate_struck
-      let plate_struck = struck_error
+  if from_holes[k] = 1
+    if struck_error > hole_struck
+      let hole_struck = struck_error
     end
-    if next_error > plate_next
-      let plate_next = next_error
+    if next_error > hole_next
+      let hole_next = next_error
     end
   else
-    if struck_error > loop_struck
-      let loop_struck = struck_error
-    end
-    if next_error > loop_next
-      let loop_next = next_error
+    if on_plate = 1
+      let plates = plates + 1
+      if struck_error > plate_struck
+        let plate_struck = struck_error
+      end
+      if next_error > plate_next
+        let plate_next = next_error
+      end
+    else
+      let loops = loops + 1
+      if struck_error > loop_struck
+        let loop_struck = struck_error
+      end
+      if next_error > loop_next
+        let loop_next = next_error
+      end
     end
   end
   let k = k + 1
@@ -261,9 +274,14 @@ if plates > 0
   let next_error_mv = plate_next
   print struck_error_mv next_error_mv
 end
-if plates < blocks - 1
+if loops > 0
   let loops_struck_error_mv = loop_struck
   let loops_next_error_mv = loop_next
   print loops_struck_error_mv loops_next_error_mv
+end
+if hole_count > 0
+  let holes_struck_error_mv = hole_struck
+  let holes_next_error_mv = hole_next
+  print holes_struck_error_mv holes_next_error_mv
 end
 .endc

@@ -1,12 +1,0 @@
-HAUSH strike recovery, 0.5 pC of holes on the loop nets with a p+ junction, in successive holds
-.include include/references.spice
-.include include/phases.spice
-.include include/load_phases.spice
-.include include/mdac_load.spice
-.include include/core.spice
-.include include/joined.spice
-.include ../spice/haush_sh.spice
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
-.param struck=0 holes=4567890
-.include include/strike_blocks.spice
-.end

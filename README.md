@@ -147,20 +147,20 @@ sister is struck. The struck sample's error passes 1 LSB below 0.01 pC in
 the model at every corner, while the next sample's stays below 1 LSB up to
 1 pC, the end of the sweep.
 
-The strike benches strike one node per block of one transient. After three
-warm-up cycles each runs blocks of three samples (+0.5, -0.5 and +0.5 V). The
+The strike bench strikes one node per block of one transient. After three
+warm-up cycles it runs blocks of three samples (+0.5, -0.5 and +0.5 V). The
 first block is the unstruck reference, and each later one puts 0.5 pC on one
 node 20 ns into its first hold. A strike collects electrons on an n+
 junction and holes on a p+ one, so every net is struck with the polarity
-that its junctions collect. The strike bench puts electrons on a top plate, a
-bottom plate, cmc, cmref, nbias, pbias, vcasn, vcasp and both folding nodes.
-The strike_holes bench puts holes on cmref, nbias, pbias, vcasn and vcasp,
-which each carry a PMOS drain in the bias cell, and on both folding nodes.
-The plates and cmc touch only NMOS diffusions and get no holes. A second
-transient of each bench, without the reference block, holds every sample
-three times as long for the settling definition. The third sample of every
-block must match the reference within 0.1 mV (own rows), so that each block
-starts as clean as the reference did.
+that its junctions collect. Electrons go to a top plate, a bottom plate,
+cmc, cmref, nbias, pbias, vcasn, vcasp and both folding nodes. Holes go to
+cmref, nbias, pbias, vcasn and vcasp, which each carry a PMOS drain in the
+bias cell, and to both folding nodes. The plates and cmc touch only NMOS
+diffusions and get no holes. A second transient, without the reference
+block and in blocks of two, holds every sample three times as long for the
+settling definition. The third sample of every block must match the
+reference within 0.1 mV (own row), so that each block starts as clean as
+the reference did.
 
 The standby row holds the routed controller as the kit's standard cells.
 The flow writes a standby view of the routed design (`flow/standby.py`).
@@ -184,9 +184,12 @@ simulated.
 
 The whole-circuit error at ss_cold is on the pending list. A full-scale step
 slews the falling output with its sink alone, 12.5 uA at ss_cold, and its
-folding node sits at its clamp for about 50 ns. The output then settles
-with a slow tail that follows the output common mode, so the samples at -1
-and +1 V end about 4.7 mV short. The 0.5 V step of the hold row settles.
+folding node sits at its clamp for about 50 ns. On the rising side the
+PMOS cascode carries the whole folding-source current, and the folding
+source falls into triode within the 0.36 V that a 1.35 V output leaves at a
+1.71 V supply. The stack recovers slowly once the slew ends, so the samples
+at -1 and +1 V end about 4.7 mV short. With a 1.89 V supply the same step
+settles. The 0.5 V step of the hold row settles.
 Eight attempts are in the design failure notes (Design failures, section
 OTA): five sizing changes, the best reaching 2.26 mV on the schematic, and
 three changes of the output branch's structure. The best of those, a

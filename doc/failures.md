@@ -74,9 +74,21 @@ with 68 degrees. The output common mode climbs 86 mV during the slew, ends it
 18 mV low and returns with the same slow time constant, and the differential
 error stays near 0.38 times the common-mode error throughout. Holding every
 bias line with an ideal source, or replacing the trim DAC by ideal currents,
-changed the error at 95 ns by less than 0.2 mV. The slow mode is therefore in
-the OTA and its common-mode loop and not in the bias, and a structure that
-removes the common-mode excursion of the slew is the next thing to try.
+changed the error at 95 ns by less than 0.2 mV, and so did an extra linear
+common-mode conductance on the outputs. The same deck at ss and 0 C but with
+a 1.89 V supply ends within 0.014 mV, and at 1.71 V the error falls from
+3.1 mV to 1.9 and 1.0 mV when the step is cut to 0.9 and 0.8 V. The slow
+tail is therefore the PMOS side of the output branch running out of room at
+the top of the swing: during the slew the rising side's cascode carries the
+whole folding-source current, its folding node rises to 1.59 V and the
+folding source falls into triode, and the stack recovers slowly once the
+current drops back. The vcasp and vcasn generators follow the supply, so at
+1.89 V the PMOS cascode has 0.17 V more. Folding sources twice as wide
+(244/1, with the pbias reference and the cmref replica scaled) gave 2.6 mV,
+and moving vcasp 40 mV either way moved it by less than 0.3 mV, because the
+source and the cascode share the same 0.36 V. An output stage that needs one
+device's saturation voltage at each end, such as a common-source second
+stage behind the folded cascode, is the structure to try next.
 
 ## Trim DAC
 
@@ -99,12 +111,25 @@ removes the common-mode excursion of the slew is the next thing to try.
   third as long missed, because the resistor heads do not scale and the
   folding nodes moved by up to 15 mV. Start-up is now 1.10 us at ss_cold.
 - 0.5 pC of holes on pbias 20 ns into the hold put 53.7 mV on the struck
-  sample and 2.40 mV on the next one at tt (strike_holes bench, OTA and CMFB
+  sample and 2.40 mV on the next one at tt (strike bench, OTA and CMFB
   extracted). Holes push pbias up and turn its cascoded diode off, so only the
   5.5 uA pull-down of the generator discharged the 2 pF decoupling and the
   folding sources' gates, and the diode's own time constant then took about
-  70 ns more. The generator now runs at 22 uA with every device four times as
-  wide, and the same strike gives 0.11 mV and 0.006 mV.
+  70 ns more. At 22 uA, with every device four times as wide, the same
+  strike gave 0.11 mV and 0.006 mV, but the whole-circuit run then failed the
+  model's early-residual row at ff_hot (2.15 against 2), because the
+  transistors' residual 20 ns into the hold grew from 2.9 to 4.0 mV while
+  the model's stayed at 2.2 mV, and the OTA gain at the swing ends fell from
+  73.3 to 72.1 dB at ss_cold. The generator now runs at 11 uA with every
+  device twice as wide. The strike gives 11.5 mV and 0.029 mV at tt, the
+  early ratio at ff_hot is 1.81 and the gain at ss_cold 72.5 dB (single
+  corner runs outside CI).
+- Holes on nbias at ss_cold moved the next sample by 0.95 mV against the
+  1 mV row, because the 5 uA diode let the 2 pF line settle for about 30 ns
+  per time constant. The nbias generator now runs at 10 uA with both devices
+  twice as wide, and a strike bench run outside CI with only nbias struck
+  gives 0.35 mV (0.82 mV before). The gain at the swing ends at ss_cold fell
+  from 72.5 to 72.1 dB with it.
 - cmref from its own mirror missed the balance point of cmc by +11 mV at
   ss_cold and -11 mV at ff_hot. It now comes from a half-scale replica of one
   output branch (folding source, its share of the tail, of the trim DAC and of
