@@ -90,6 +90,8 @@ TITLES = {
     "flow_setup": "Worst setup slack of the controller",
     "flow_hold": "Worst hold slack of the controller",
     "strike_loops": "Next-sample error after 0.5 pC on a loop net",
+    "strike_holes": "Next-sample error after 0.5 pC of holes on a loop net",
+    "switch_stress": "Supply less the worst switch terminal voltage",
     "ota_gain": "OTA gain at output swing ends",
     "ota_gain_mismatch": "OTA gain at output swing ends, mismatch",
     "offset_clk_skew": "Offset after calibration, clk 30 ns early or late",
