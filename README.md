@@ -81,7 +81,7 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-2f48ed2 (2026-12-20), which ran the whole sign-off of the three
+b30c249 (2026-12-21), which ran the whole sign-off of the three
 configurations. The OTA and the CMFB are simulated as extracted from their
 layouts (capacitance only), and the other leaves as schematics with estimated
 wire loads. Model rows come from the real-number model, with parameters from
@@ -93,32 +93,35 @@ specification. `doc/datasheet.md` gives the same run with its curves.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| hold error | 0.5 mV | 0.006 mV | 0.21 mV | 0.010 mV | hold |
-| next-sample error after 0.5 pC on a top or bottom plate | 1 mV | 0.007 mV | 0.20 mV | 0.011 mV | strike |
-| next-sample error after 0.5 pC on cmc, cmref, nbias, pbias, vcasn or vcasp (own) | 1 mV | 0.059 mV | 0.81 mV | 0.040 mV | strike |
-| sample after the next one against the unstruck reference block (own) | 0.1 mV | 0.0005 mV | 0.026 mV | 0.0002 mV | strike |
-| struck-sample error (printed) | none | 47 mV | 41 mV | 56 mV | strike |
-| offset after calibration | within 4 mV | 0.16 to 1.11 mV | -0.04 to 1.02 mV | 0.37 to 1.37 mV | offset |
-| offset at mid-code (printed) | none | -2.7 to 2.7 mV | -2.7 to 2.8 mV | -2.8 to 2.7 mV | offset |
-| offset with clk 30 ns early or late, two seeds (own) | within 4 mV | | 0.49 to 0.82 mV | | offset |
-| output common mode at the end of hold, vcmo 0.85 V (printed) | none | | 0.837 to 0.866 V | | offset |
-| whole-circuit error over a full-scale staircase | 1.95 mV | 0.47 mV | 4.70 mV (pending) | 0.50 mV | top |
+| hold error | 0.5 mV | 0.005 mV | 0.21 mV | 0.008 mV | hold |
+| next-sample error after 0.5 pC of electrons on a top or bottom plate | 1 mV | 0.005 mV | 0.21 mV | 0.008 mV | strike |
+| next-sample error after 0.5 pC of electrons on a loop net or a folding node (own) | 1 mV | 0.019 mV | 0.77 mV | 0.017 mV | strike |
+| next-sample error after 0.5 pC of holes on a loop net or a folding node (own) | 1 mV | 0.031 mV | 0.90 mV | 0.015 mV | strike |
+| sample after the next one against the unstruck reference block (own) | 0.1 mV | 0.0004 mV | 0.057 mV | 0.0001 mV | strike |
+| struck-sample error, plates (printed) | none | 47 mV | 41 mV | 56 mV | strike |
+| struck-sample error, holes on a loop net (printed) | none | 11.6 mV | 61 mV | 0.67 mV | strike |
+| offset after calibration | within 4 mV | 0.20 to 1.12 mV | -0.10 to 1.04 mV | 0.39 to 1.34 mV | offset |
+| offset at mid-code (printed) | none | -2.8 to 2.7 mV | -2.7 to 2.7 mV | -2.9 to 2.7 mV | offset |
+| offset with clk 30 ns early or late, two seeds (own) | within 4 mV | | 0.50 to 0.85 mV | | offset |
+| output common mode at the end of hold, vcmo 0.85 V (printed) | none | | 0.836 to 0.865 V | | offset |
+| whole-circuit error over a full-scale staircase | 1.95 mV | 0.53 mV | 4.56 mV (pending) | 0.43 mV | top |
 | wake-up from power-down release | 4 us | 3.29 us | 3.29 us | 3.29 us | top |
-| input-referred noise at 85 C (estimate) | 250 uV rms | 151 uV | 148 uV | 157 uV | noise |
-| supply power at 5 MS/s | 2.5 mW | 0.54 mW | | | power |
+| supply less the worst switch terminal voltage (own) | 0 mV | 151 mV | 119 mV | 193 mV | top |
+| input-referred noise at 85 C (estimate) | 250 uV rms | 151 uV | 149 uV | 157 uV | noise |
+| supply power at 5 MS/s | 2.5 mW | 0.56 mW | | | power |
 | power-down current, with the routed controller | 10 uA | 1.49 uA | 3.87 uA | 4.84 uA | standby |
-| differential phase margin | 60 deg | 68.4 deg | 67.1 deg | 69.1 deg | stability |
-| common-mode phase margin | 45 deg | 65.5 deg | 69.3 deg | 64.6 deg | stability |
-| bias start-up with its real loads | 2 us | 0.81 us | 1.10 us | 0.56 us | startup |
-| OTA gain at the swing ends, 0.35 and 1.35 V (own) | 72 dB | 75.1 dB | 73.3 dB | 72.7 dB | ota |
-| OTA gain at the swing ends, ten seeds (own) | 62 dB | 66.4 dB worst | 65.6 dB worst | 64.9 dB worst | ota |
-| model hold error against the transistors' | 0.2 mV | 0.005 mV | 0.086 mV | 0.010 mV | model |
-| model residual 20 and 35 ns into the hold against the transistors', ratio (own) | 2 | 1.46 | 1.27 | 1.67 | model |
-| model's own hold error (own) | 0.5 mV | 0.0009 mV | 0.28 mV | 0.00001 mV | model, model_blocks |
-| model SFDR at 1 MHz with strikes (stretch) | 66 dB | 80.2 dB | 63.8 dB (pending) | 78.6 dB | model |
+| differential phase margin | 60 deg | 68.5 deg | 68.2 deg | 68.6 deg | stability |
+| common-mode phase margin | 45 deg | 65.5 deg | 69.1 deg | 64.8 deg | stability |
+| bias start-up with its real loads | 2 us | 0.40 us | 0.59 us | 0.27 us | startup |
+| OTA gain at the swing ends, 0.35 and 1.35 V (own) | 72 dB | 75.1 dB | 72.1 dB | 73.8 dB | ota |
+| OTA gain at the swing ends, ten seeds (own) | 62 dB | 68.7 dB worst | 67.0 dB worst | 67.9 dB worst | ota |
+| model hold error against the transistors' | 0.2 mV | 0.004 mV | 0.086 mV | 0.008 mV | model |
+| model residual 20 and 35 ns into the hold against the transistors', ratio (own) | 2 | 1.47 | 1.27 | 1.88 | model |
+| model's own hold error (own) | 0.5 mV | 0.0013 mV | 0.28 mV | 0.00002 mV | model, model_blocks |
+| model SFDR at 1 MHz with strikes (stretch) | 66 dB | 80.2 dB | 63.6 dB (pending) | 78.7 dB | model |
 | strike charge at which the next sample errs by 1 LSB (stretch) | none | above 1 pC | above 1 pC | above 1 pC | model |
-| model's held +-1 V against the transistors' (printed) | none | 0.64 mV | 1.74 mV | 0.58 mV | model |
-| model's next-sample error at 0.1 and 0.7 pC against the transistors' (printed) | none | 0.00002 mV | 0.0005 mV | 0.00001 mV | model |
+| model's held +-1 V against the transistors' (printed) | none | 0.64 mV | 1.71 mV | 0.59 mV | model |
+| model's next-sample error at 0.1 and 0.7 pC against the transistors' (printed) | none | 0.000004 mV | 0.0004 mV | 0.000003 mV | model |
 | controller bench failures, 477 cases | 0 | 0 | | | logic |
 | controller outputs unknown after reset | 0 | 0 | | | logic |
 | routing, DRC and antenna violations of the controller | 0 | 0 | | | flow |
@@ -137,15 +140,15 @@ multiplier's resistor drawn twice as long and a voter of the controller that
 repeats one pair of words) was caught.
 
 The benches also print figures that no row judges. The lowest folding node in
-the hold bench is 0.45, 0.32 and 0.63 V at tt, ss_cold and ff_hot. The worst
-terminal voltage of a path's switches is 1.79, 1.73 and 1.83 V in the top
-bench, and 1.91, 1.86 and 1.99 V in the strike bench, where a bottom-plate
-strike drives the off input switch. At ss_cold the 1.73 V is the boosted gate
-of a flip switch against its source and drain at turn-on, 20 mV above the
-supply, and stands on the pending list. The tail falls to about 20 mV while a
-sister is struck. The struck sample's error passes 1 LSB below 0.01 pC in
-the model at every corner, while the next sample's stays below 1 LSB up to
-1 pC, the end of the sweep.
+the hold bench is 0.45, 0.33 and 0.62 V at tt, ss_cold and ff_hot. The worst
+terminal voltage of a path's switches is 1.65, 1.59 and 1.70 V in the top
+bench, at least 119 mV below the supply. In the strike bench it reaches 1.92,
+1.86 and 1.99 V, where a bottom-plate strike drives the off input switch,
+and any of those voltages exceeds the supply for 0.55, 0.77 and 0.41 ns in
+all over the whole strike run. The tail falls to about 4 mV while a sister
+is struck. The struck sample's error passes 1 LSB below 0.01 pC in the model
+at every corner, while the next sample's stays below 1 LSB up to 1 pC, the
+end of the sweep.
 
 The strike bench strikes one node per block of one transient. After three
 warm-up cycles it runs blocks of three samples (+0.5, -0.5 and +0.5 V). The
@@ -188,7 +191,7 @@ folding node sits at its clamp for about 50 ns. On the rising side the
 PMOS cascode carries the whole folding-source current, and the folding
 source falls into triode within the 0.36 V that a 1.35 V output leaves at a
 1.71 V supply. The stack recovers slowly once the slew ends, so the samples
-at -1 and +1 V end about 4.7 mV short. With a 1.89 V supply the same step
+at -1 and +1 V end about 4.6 mV short. With a 1.89 V supply the same step
 settles. The 0.5 V step of the hold row settles.
 Eight attempts are in the design failure notes (Design failures, section
 OTA): five sizing changes, the best reaching 2.26 mV on the schematic, and
@@ -295,18 +298,18 @@ with the filter's delay at zero, because a delay that the logic schedules by
 itself stops ngspice with a time reversal whenever ngspice steps back in
 time.
 
-On eight cores the clean-clone run of commit 2f48ed2 took 26.4 minutes and
-193 CPU minutes. The run times below are the wall times of each run in it,
-with the machine fully loaded. The strike bench takes about 15 minutes a
-corner and starts at once, the hold bench about 6, the offset rows 34
-whole-circuit transients of about 2.4 minutes, the top bench 6.5 minutes a
-corner, the standby bench 2.3 to 2.9 and the model bench 6.7 minutes a
-corner on three threads. At ss_cold the model bench's decks took 9.8 CPU
-minutes (the struck transistor run 4.2, the plain one 2.5, the step block
-2.0, the long holds 0.8 and the other blocks 0.4), and the short bench
-model_blocks 2.4 CPU minutes. The faults took 1.7 minutes after every other
-check. The flow took 10.4 minutes beside the sign-off, which reached the
-flow and standby benches 18 minutes in, so neither waited for it. The
+On eight cores the clean-clone run of commit b30c249 took 36.7 minutes and
+268 CPU minutes, over the 30 minutes that CI aims at, and stands on the
+pending list. The run times below are the wall times of each run in it,
+with the machine fully loaded. The strike bench, with its seventeen blocks
+of electrons and holes, takes 28 to 33 minutes a corner and starts at once,
+so it sets the end of the run, and its time-out is 45 minutes. The hold
+bench takes about 7.5 minutes a corner, the offset rows 34 whole-circuit
+transients of about 2.6 minutes, the top bench 6.1 minutes a corner, the
+standby bench 2.3 to 2.9 and the model bench 9.4 minutes a corner on three
+threads. The faults took 2.6 minutes after every other
+check. The flow ran beside the sign-off, which reached the flow and standby
+benches after it had ended, so neither waited for it. The
 offset bench keeps ngspice's truncation tolerance of 7, which ngspice
 lowers to 1 when XSPICE devices (the controller's bridges) are present; its
 settled offsets moved by under 20 uV with it. The top bench keeps 1: its
