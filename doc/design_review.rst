@@ -339,17 +339,17 @@ Where a case is not covered yet, the table says so and gives the reason.
      - At 1.71 V and 85 C the OTA gain at the swing ends falls to 57.9 dB
        (ff) and 64.2 dB (ss), below the 72 dB of its own row, because the
        PMOS cascodes run out of headroom at 1.35 V.
-     - Not fixed. make crossings on commit eade6d2 gives 58.2 dB (ff,
+     - Not fixed. make crossings on commit f538643 gives 58.2 dB (ff,
        1.71 V, 85 C), 62.3 dB (ss, 1.71 V, 85 C), 66.8 dB (ss, 1.71 V, 0 C,
-       low R and C) and 70.2 dB (fs, 1.71 V, 0 C), with whole-circuit errors
-       of 0.59, 0.90, 0.86 and 2.45 mV. Listed on the pending list.
+       low R and C) and 69.9 dB (fs, 1.71 V, 0 C), with whole-circuit errors
+       of 0.56, 0.85, 0.80 and 2.42 mV. Listed on the pending list.
      - make crossings (ota and top), run outside CI
    * - X3
      - low
      - The other crossings (ff at 0 C and 1.89 V, ff at 85 C with high
        resistors and capacitors, sf at both ends, fs at 85 C and 1.89 V) met
        every row of the ota, startup, stability and top benches that was run
-       there, on commit eade6d2 as on earlier designs.
+       there, on commit f538643 as on earlier designs.
      - None needed.
      - make crossings (ota, startup, stability and top), run outside CI
    * - V9
@@ -373,8 +373,8 @@ Where a case is not covered yet, the table says so and gives the reason.
      - The whole-circuit error at fs, 1.71 V and 0 C is 2.16 mV on the landed
        design, where the crossing table gave 1.99 mV from an earlier design.
      - Not fixed. It belongs to the full-scale slewing of X1. The crossings
-       are now a make target (make crossings), and its run on commit eade6d2
-       gives 2.45 mV there. It stands on the pending list.
+       are now a make target (make crossings), and its run on commit f538643
+       gives 2.42 mV there. It stands on the pending list.
      - make crossings, run outside CI, its figures in the README
    * - W1
      - high

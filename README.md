@@ -197,7 +197,7 @@ Eight attempts are in the design failure notes (Design failures, section
 OTA): five sizing changes, the best reaching 2.26 mV on the schematic, and
 three changes of the output branch's structure. The best of those, a
 recycling folded cascode, reached 1.67 mV on the schematic but lost the gain
-at the swing ends, so none is kept. The same limit gives 2.45 mV at fs,
+at the swing ends, so none is kept. The same limit gives 2.42 mV at fs,
 1.71 V and 0 C, one of the crossed corners below.
 
 The top bench runs at ngspice's default tolerances. At tt, outside CI, a run
@@ -209,26 +209,26 @@ about 0.2 mV of numerical error.
 
 `make crossings` runs the ota, startup, stability and top benches at nine
 crossings of the specification's ranges, outside CI (`benches/crossings.toml`
-adds the corners to the main configuration). Its run on commit eade6d2, with
-the OTA and CMFB extracted and no mismatch samples, took 7 minutes on six
+adds the corners to the main configuration). Its run on commit f538643, with
+the OTA and CMFB extracted and no mismatch samples, took 9 minutes on eight
 cores and gave:
 
 | crossing | process | supply | temperature | R and C | OTA gain at the ends | start-up | DM / CM margin | whole-circuit error |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | 1.71 V | 85 C | high | 62.3 dB | 0.44 us | 71.5 / 67.9 deg | 0.90 mV |
-| ss_cold_rclow | ss | 1.71 V | 0 C | low | 66.8 dB | 0.34 us | 64.9 / 70.0 deg | 0.86 mV |
-| ff_cold | ff | 1.89 V | 0 C | low | 78.4 dB | 0.31 us | 65.9 / 64.1 deg | 0.35 mV |
-| ff_hot_low | ff | 1.71 V | 85 C | low | 58.2 dB | 0.27 us | 68.1 / 65.2 deg | 0.59 mV |
-| ff_hot_rchigh | ff | 1.89 V | 85 C | high | 80.8 dB | 0.40 us | 72.2 / 65.2 deg | 0.32 mV |
-| sf_cold_low | sf | 1.71 V | 0 C | typical | 74.0 dB | 0.47 us | 64.9 / 65.3 deg | 0.34 mV |
-| sf_hot_high | sf | 1.89 V | 85 C | typical | 77.1 dB | 0.35 us | 69.3 / 65.4 deg | 0.29 mV |
-| fs_cold_low | fs | 1.71 V | 0 C | typical | 70.2 dB | 0.40 us | 68.4 / 68.6 deg | 2.45 mV |
-| fs_hot_high | fs | 1.89 V | 85 C | typical | 74.6 dB | 0.30 us | 71.7 / 65.7 deg | 0.39 mV |
+| ss_hot | ss | 1.71 V | 85 C | high | 62.3 dB | 0.44 us | 71.6 / 67.9 deg | 0.85 mV |
+| ss_cold_rclow | ss | 1.71 V | 0 C | low | 66.8 dB | 0.39 us | 65.0 / 70.0 deg | 0.80 mV |
+| ff_cold | ff | 1.89 V | 0 C | low | 78.3 dB | 0.35 us | 65.9 / 64.1 deg | 0.24 mV |
+| ff_hot_low | ff | 1.71 V | 85 C | low | 58.2 dB | 0.29 us | 68.0 / 65.2 deg | 0.56 mV |
+| ff_hot_rchigh | ff | 1.89 V | 85 C | high | 80.8 dB | 0.42 us | 72.1 / 65.2 deg | 0.31 mV |
+| sf_cold_low | sf | 1.71 V | 0 C | typical | 74.5 dB | 0.48 us | 64.0 / 65.4 deg | 0.22 mV |
+| sf_hot_high | sf | 1.89 V | 85 C | typical | 77.3 dB | 0.36 us | 68.8 / 65.5 deg | 0.27 mV |
+| fs_cold_low | fs | 1.71 V | 0 C | typical | 69.9 dB | 0.46 us | 69.0 / 68.6 deg | 2.42 mV |
+| fs_hot_high | fs | 1.89 V | 85 C | typical | 74.5 dB | 0.32 us | 72.1 / 65.6 deg | 0.44 mV |
 
 Two cases miss and stand on the pending list: the whole-circuit error at fs,
 1.71 V and 0 C, and the OTA gain below its 72 dB row at the four 1.71 V
 crossings other than sf, where the PMOS cascodes run out of headroom at
-1.35 V. Every switch keeps at least 124 mV below the supply at every crossing.
+1.35 V. Every switch keeps at least 123 mV below the supply at every crossing.
 
 ## Using it
 

@@ -127,8 +127,8 @@ Open rows, each still run and printed:
 
 Other open items of the project:
 
-- cross_fs_cold_low: whole-circuit error 2.45 mV against 1.95 at fs, 1.71 V, 0 C with typical R and C, from make crossings on commit eade6d2 (OTA and CMFB extracted), outside CI; the same full-scale slewing and PMOS headroom as the function row at ss_cold
-- cross_low_supply_gain: OTA gain at the swing ends 58.2 dB at ff, 1.71 V, 85 C with low R and C, 62.3 dB at ss, 1.71 V, 85 C, 66.8 dB at ss, 1.71 V, 0 C with low R and C and 70.2 dB at fs, 1.71 V, 0 C, against the 72 dB of the ota_gain row, from make crossings on commit eade6d2; the PMOS cascodes run out of headroom at 1.35 V there; the whole-circuit error at those crossings is 0.59, 0.90, 0.86 and 2.45 mV
+- cross_fs_cold_low: whole-circuit error 2.42 mV against 1.95 at fs, 1.71 V, 0 C with typical R and C, from make crossings on commit f538643 (OTA and CMFB extracted), outside CI; the same full-scale slewing and PMOS headroom as the function row at ss_cold
+- cross_low_supply_gain: OTA gain at the swing ends 58.2 dB at ff, 1.71 V, 85 C with low R and C, 62.3 dB at ss, 1.71 V, 85 C, 66.8 dB at ss, 1.71 V, 0 C with low R and C and 69.9 dB at fs, 1.71 V, 0 C, against the 72 dB of the ota_gain row, from make crossings on commit f538643; the PMOS cascodes run out of headroom at 1.35 V there; the whole-circuit error at those crossings is 0.56, 0.85, 0.80 and 2.42 mV
 - model_sfdr_ss_cold: the model's SFDR at ss_cold is 63.6 dB against the 66 dB stretch row (80.2 dB at tt, 78.7 dB at ff_hot, clean-clone run of b30c249), from the full-scale holds, whose transistor error at ss_cold is the function row above; the hold equation's attempts in the design failure notes moved it from 60.7 dB, and none aimed at it alone
 - ci_time: the clean-clone .ci/run of b30c249 took 36.7 minutes and 268 CPU minutes on eight cores against the 30 minutes that the specification aims at: the strike bench strikes 17 nodes and polarities in one transient per corner and takes 28 to 33 minutes a corner with the machine fully loaded, so it sets the end of the run
 
