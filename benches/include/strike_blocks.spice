@@ -174,25 +174,23 @@ while k < blocks
   let k = k + 1
 end
 
-* worst terminal voltages of the struck path's switches
+* worst terminal voltages of the struck path's switches, and the time for
+* which any of them exceeds the supply
+set high_side = ( xsh.xpa.input_gate xsh.xpa.input_gate vinp xsh.xpa.flip_gate xsh.xpa.flip_gate outp p1e p1e vcmi )
+set low_side = ( bpa vinp bpa bpa outp bpa gpa vcmi gpa )
 let stress = vector(9)
-let stress[0] = vecmax(abs(v(xsh.xpa.input_gate) - v(bpa)))
-let stress[1] = vecmax(abs(v(xsh.xpa.input_gate) - v(vinp)))
-let stress[2] = vecmax(abs(v(vinp) - v(bpa)))
-let stress[3] = vecmax(abs(v(xsh.xpa.flip_gate) - v(bpa)))
-let stress[4] = vecmax(abs(v(xsh.xpa.flip_gate) - v(outp)))
-let stress[5] = vecmax(abs(v(outp) - v(bpa)))
-let stress[6] = vecmax(abs(v(p1e) - v(gpa)))
-let stress[7] = vecmax(abs(v(p1e) - v(vcmi)))
-let stress[8] = vecmax(abs(v(vcmi) - v(gpa)))
+let above = 0 * v(outp)
+let n = 1
+while n <= 9
+  set high = $high_side[$&n]
+  set low = $low_side[$&n]
+  let difference = abs(v($high) - v($low))
+  let stress[n - 1] = vecmax(difference)
+  let above = above + (difference gt supply)
+  let n = n + 1
+end
 let switch_max_v = vecmax(stress)
-
-* time for which any of those nine exceeds the supply
-let above = (abs(v(xsh.xpa.input_gate) - v(bpa)) gt supply) + (abs(v(xsh.xpa.input_gate) - v(vinp)) gt supply)
-let above = above + (abs(v(vinp) - v(bpa)) gt supply) + (abs(v(xsh.xpa.flip_gate) - v(bpa)) gt supply)
-let above = above + (abs(v(xsh.xpa.flip_gate) - v(outp)) gt supply) + (abs(v(outp) - v(bpa)) gt supply)
-let above = above + (abs(v(p1e) - v(gpa)) gt supply) + (abs(v(p1e) - v(vcmi)) gt supply)
-let above = (above + (abs(v(vcmi) - v(gpa)) gt supply)) gt 0
+let above = above gt 0
 let seconds = 0
 meas tran seconds integ above
 let above_supply_ns = 1e9 * seconds
