@@ -421,3 +421,12 @@ stage behind the folded cascode, is the structure to try next.
   holds leave out the reference block, which nothing reads there. The
   clean-clone run of commit 2f48ed2 took 26.4 minutes and 193 CPU minutes,
   with the faults at 1.7 minutes.
+- With the hole strikes in a bench of their own (commit f05e680), the
+  clean-clone run took 39.9 minutes. Only own rows read that bench, so
+  sign-off started it 23 minutes in, after the offset, top and model runs,
+  and it set the end. The holes moved into the strike bench, which the
+  specification's rows read and which therefore starts at once. The next run
+  (fa18cd7) stopped the strike bench's ss_cold run at the 30-minute time-out,
+  because its seventeen blocks take 28 to 33 minutes a corner with the
+  machine fully loaded. The bench now has a 45-minute time-out, and the run
+  of b30c249 took 36.7 minutes, which stands on the pending list.
