@@ -1,7 +1,6 @@
 HAUSH strike recovery, 0.5 pC of electrons or holes on floating nodes and loop nets in successive holds
 .include include/references.spice
-.include include/phases.spice
-.include include/load_phases.spice
+.include include/block_phases.spice
 .include include/mdac_load.spice
 .include include/core.spice
 .include include/joined.spice

@@ -460,8 +460,9 @@ Where a case is not covered yet, the table says so and gives the reason.
        minutes with their own configurations.
      - The strike bench strikes the plates, the loop nets and the folding
        nodes, with electrons and with holes, in successive blocks of one
-       transient behind an unstruck reference block, with one transient of
-       long holds in blocks of two beside it, and the sample
-       after each next sample must match the reference within 0.1 mV. The
-       hold bench reads both warm-ups from one transient per hold length.
+       transient behind an unstruck reference block. The next sample of each
+       block is held three times as long and read at both ends of its hold,
+       so no second transient is needed for the settling definition. The
+       sample after each next sample must match the reference within 0.1 mV.
+       The hold bench reads both warm-ups from one transient per hold length.
      - strike (strike_after), and the CI time in the README

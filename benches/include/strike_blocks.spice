@@ -1,14 +1,14 @@
 * Strikes in successive blocks of three samples, for the strike decks
-* After three warm-up cycles the run goes in blocks of three samples: +0.5 V
-* (struck), -0.5 V (next) and +0.5 V (after next). The first block is the
-* unstruck reference (reference=1), and each later block strikes one node
-* 20 ns into the hold of its first sample. The digits of struck name the nodes
-* that collect electrons, in block order, and then those of holes the nodes
-* that collect holes: 1 a top plate (sister gate), 2 a bottom plate, 3 cmc,
-* 4 cmref, 5 nbias, 6 pbias, 7 vcasn, 8 vcasp, 9 foldp, 0 foldn. A code of 0
-* strikes nothing. Holes go only to nets with a p+ drain or source on them.
-* The preset ends 400 ns in, inside the warm-up.
-.param qstrike=0.5p charge_time=195p warm=3 reference=1 span=3
+* Each block holds +0.5 V (struck), -0.5 V (next, held three times as long) and
+* +0.5 V (after next), in the phases of block_phases.spice. One warm-up block
+* and one unstruck reference block come first, and each later block strikes one
+* node 20 ns into the hold of its first sample. The digits of struck name the
+* nodes that collect electrons, in block order, and then those of holes the
+* nodes that collect holes: 1 a top plate (sister gate), 2 a bottom plate,
+* 3 cmc, 4 cmref, 5 nbias, 6 pbias, 7 vcasn, 8 vcasp, 9 foldp, 0 foldn. A code
+* of 0 strikes nothing. Holes go only to nets with a p+ drain or source on them.
+* The preset ends 400 ns in, inside the warm-up block.
+.param qstrike=0.5p charge_time=195p
 .func count(code) {(code > 0) * (floor(log10(max(code, 1))) + 1)}
 .func dig(code, i) {floor(code / pwr(10, count(code) - 1 - i)) - 10 * floor(code / pwr(10, count(code) - i))}
 .func at(code, i, node) {(i < count(code)) * (dig(code, i) == node)}
@@ -18,13 +18,14 @@
 .func place(code, node) {at(code, 0, node) + 2 * at(code, 1, node) + 3 * at(code, 2, node)
 + + 4 * at(code, 3, node) + 5 * at(code, 4, node) + 6 * at(code, 5, node) + 7 * at(code, 6, node)
 + + 8 * at(code, 7, node) + 9 * at(code, 8, node) + 10 * at(code, 9, node)}
-.func tstrike(block) {(warm + span * (block - 1 + reference)) * tcyc + thold_start + 20n}
+.func tstrike(block) {(block + 1) * tblock + thold_start + 20n}
 .func electrons(node) {present(struck, node) * qstrike / charge_time}
 .func holes_in(node) {present(holes, node) * qstrike / charge_time}
 .func telectrons(node) {tstrike(place(struck, node))}
 .func tholes(node) {tstrike(count(struck) + place(holes, node))}
-* the codes again, for the measurements
+* the codes and timing again, for the measurements
 .csparam electron_code={struck} hole_code={holes} supply={vdd}
+.csparam cycle={tcyc} block_time={tblock} long_end={tthird} hold_start={thold_start}
 
 * electrons leave the node, holes enter it
 istrike_e1 gpa 0 exp(0 {electrons(1)} {telectrons(1)} 5p {telectrons(1)} 200p)
@@ -47,22 +48,20 @@ istrike_h0 0 foldn exp(0 {holes_in(0)} {tholes(0)} 5p {tholes(0)} 200p)
 
 * input +0.5 V differential, -0.5 V in the second sample of every block,
 * changed in the middle of the hold before it
-.param tfirst={thold_start + thold/2 + tcyc * (warm - span * floor(warm / span))}
+.param tminus={thold_start + thold/2}
+.param wminus={tsecond + thold_start + tlong/2 - tminus}
 vincm incm 0 0.9
-vstep_p inp_s incm pulse(0.25 -0.25 {tfirst} 1n 1n {tcyc-1n} {span*tcyc})
-vstep_n inn_s incm pulse(-0.25 0.25 {tfirst} 1n 1n {tcyc-1n} {span*tcyc})
+vstep_p inp_s incm pulse(0.25 -0.25 {tminus} 1n 1n {wminus} {tblock})
+vstep_n inn_s incm pulse(-0.25 0.25 {tminus} 1n 1n {wminus} {tblock})
 rinp inp_s vinp 50
 rinn inn_s vinn 50
 
 .control
-* One run with every hold three times as long, no reference block and no
-* after-next samples (blocks of two), then one with normal holds. Each sample
-* ends 5.5 ns before its cycle does. The long holds' next samples outlive their
-* run as a list, because let writes into the run's plot.
+* Each sample is read 5.5 ns before its hold ends, and the next sample also at
+* the normal end of its hold, 190 ns before its long hold ends.
 save outp outn gpa bpa cmc cmref nbias pbias vcasn vcasp foldp foldn vcmi vinp p1e
 + xsh.xota.tail xsh.xpa.input_gate xsh.xpa.flip_gate
 set names = ( foldn gpa bpa cmc cmref nbias pbias vcasn vcasp foldp )
-let warm = 3
 let electron_count = 0
 if electron_code > 0
   let electron_count = floor(log10(electron_code)) + 1
@@ -72,43 +71,32 @@ if hole_code > 0
   let hole_count = floor(log10(hole_code)) + 1
 end
 let blocks = electron_count + hole_count + 1
-set long = ( )
-foreach stretch 3 1
-  let hold_time = 95e-9 * $stretch
-  let reference = 0
-  let span = 2
-  if $stretch = 1
-    let reference = 1
-    let span = 3
-  end
-  alterparam thold=$&hold_time
-  alterparam reference=$&reference
-  alterparam span=$&span
-  reset
-  let cycle = 105e-9 + hold_time
-  let samples = span * (blocks - 1 + reference)
-  let tstop = (warm + samples) * cycle
-  tran 0.5n $&tstop 0 2n
-  let vout = v(outp) - v(outn)
+let tstop = (blocks + 1) * block_time
+tran 0.5n $&tstop 0 2n
+let vout = v(outp) - v(outn)
 
-  * held samples of every block, the reference first where there is one
-  let held = vector(samples)
-  let n = 0
-  while n < samples
-    let tend = (warm + n + 1) * cycle - 5.5e-9
-    let value = 0
-    meas tran value find vout at=$&tend
-    let held[n] = value
-    let n = n + 1
-  end
-  if $stretch = 3
-    let k = 0
-    while k < blocks - 1
-      let value = held[2 * k + 1]
-      set long = ( $long "$&value" )
-      let k = k + 1
-    end
-  end
+* held samples of the reference block and of every struck block
+let held_struck = vector(blocks)
+let held_next = vector(blocks)
+let held_long = vector(blocks)
+let held_after = vector(blocks)
+let k = 0
+while k < blocks
+  let start = (k + 1) * block_time
+  let value = 0
+  let tread = start + cycle - 5.5e-9
+  meas tran value find vout at=$&tread
+  let held_struck[k] = value
+  let tread = start + 2 * cycle - 5.5e-9
+  meas tran value find vout at=$&tread
+  let held_next[k] = value
+  let tread = start + long_end - 5.5e-9
+  meas tran value find vout at=$&tread
+  let held_long[k] = value
+  let tread = start + block_time - 5.5e-9
+  meas tran value find vout at=$&tread
+  let held_after[k] = value
+  let k = k + 1
 end
 
 * struck node and polarity of each block, from the digits of the two codes
@@ -139,8 +127,8 @@ let cm_high_v = 0
 let cm = (v(outp) + v(outn)) / 2
 let k = 1
 while k < blocks
-  let tstart = (warm + 3 * k) * cycle + 125e-9
-  let tnext = (warm + 3 * k + 2) * cycle - 5.5e-9
+  let tstart = (k + 1) * block_time + hold_start + 20e-9
+  let tnext = (k + 1) * block_time + 2 * cycle - 5.5e-9
   let index = nodes[k] + 1
   set name = $names[$&index]
   if from_holes[k] = 1
@@ -196,7 +184,7 @@ meas tran seconds integ above
 let above_supply_ns = 1e9 * seconds
 
 * errors against the reference block and, for the next sample, against the
-* holds three times as long: the plates (electrons on nodes 1 and 2), the
+* same hold three times as long: the plates (electrons on nodes 1 and 2), the
 * loop nets struck with electrons, and every net struck with holes
 let plate_struck = 0
 let plate_next = 0
@@ -209,15 +197,13 @@ let plates = 0
 let loops = 0
 let k = 1
 while k < blocks
-  let first = 3 * k
-  let struck_error = 1000 * abs(held[first] - held[0])
-  let next_error = 1000 * abs(held[first + 1] - held[1])
-  let index = k
-  let settling = 1000 * abs(held[first + 1] - $long[$&index])
+  let struck_error = 1000 * abs(held_struck[k] - held_struck[0])
+  let next_error = 1000 * abs(held_next[k] - held_next[0])
+  let settling = 1000 * abs(held_next[k] - held_long[k])
   if settling > next_error
     let next_error = settling
   end
-  let after_error = 1000 * abs(held[first + 2] - held[2])
+  let after_error = 1000 * abs(held_after[k] - held_after[0])
   if after_error > after_error_mv
     let after_error_mv = after_error
   end

@@ -150,20 +150,21 @@ is struck. The struck sample's error passes 1 LSB below 0.01 pC in the model
 at every corner, while the next sample's stays below 1 LSB up to 1 pC, the
 end of the sweep.
 
-The strike bench strikes one node per block of one transient. After three
-warm-up cycles it runs blocks of three samples (+0.5, -0.5 and +0.5 V). The
-first block is the unstruck reference, and each later one puts 0.5 pC on one
-node 20 ns into its first hold. A strike collects electrons on an n+
-junction and holes on a p+ one, so every net is struck with the polarity
-that its junctions collect. Electrons go to a top plate, a bottom plate,
-cmc, cmref, nbias, pbias, vcasn, vcasp and both folding nodes. Holes go to
-cmref, nbias, pbias, vcasn and vcasp, which each carry a PMOS drain in the
-bias cell, and to both folding nodes. The plates and cmc touch only NMOS
-diffusions and get no holes. A second transient, without the reference
-block and in blocks of two, holds every sample three times as long for the
-settling definition. The third sample of every block must match the
-reference within 0.1 mV (own row), so that each block starts as clean as
-the reference did.
+The strike bench strikes one node per block of one transient. Each block
+holds three samples (+0.5, -0.5 and +0.5 V), and the second is held three
+times as long. Its output at the normal end of that hold is the next
+sample, and at the end of the long hold it is the same hold made three
+times as long, for the settling definition. After one warm-up block comes
+the unstruck reference block, and each later block puts 0.5 pC on one node
+20 ns into its first hold. A strike collects electrons on an n+ junction
+and holes on a p+ one, so every net is struck with the polarity that its
+junctions collect. Electrons go to a top plate, a bottom plate, cmc, cmref,
+nbias, pbias, vcasn, vcasp and both folding nodes. Holes go to cmref,
+nbias, pbias, vcasn and vcasp, which each carry a PMOS drain in the bias
+cell, and to both folding nodes. The plates and cmc touch only NMOS
+diffusions and get no holes. The third sample of every block must match
+the reference within 0.1 mV (own row), so that each block starts as clean
+as the reference did.
 
 The standby row holds the routed controller as the kit's standard cells.
 The flow writes a standby view of the routed design (`flow/standby.py`).

@@ -430,3 +430,17 @@ stage behind the folded cascode, is the structure to try next.
   because its seventeen blocks take 28 to 33 minutes a corner with the
   machine fully loaded. The bench now has a 45-minute time-out, and the run
   of b30c249 took 36.7 minutes, which stands on the pending list.
+- In that run the strike bench's second transient, which held every sample
+  three times as long for the settling definition, was 13.7 of the 24.5 us
+  simulated a corner. Each block now holds its next sample three times as
+  long in the one transient, and reads it at the normal end of that hold as
+  well as at its own end, because nothing before the normal end knows that
+  the hold will go on. A corner simulates 14.2 us (825 and 854 s of CPU at
+  ff_hot and ss_cold, with the machine lightly loaded). The struck and next
+  samples moved by under 0.05 mV, except holes on pbias at ss_cold, whose
+  next sample went from 0.90 to 0.94 mV. The settling definition now
+  compares the next sample with its own hold made longer, where the second
+  transient had held the struck sample longer as well, and every block now
+  carries a long hold, so the loops enter each strike from a slightly
+  different state. The sample after next follows the long hold, so it has
+  190 ns more to recover (0.040 against 0.057 mV at ss_cold).
