@@ -331,8 +331,14 @@ Where a case is not covered yet, the table says so and gives the reason.
        left a slow tail after the slew, which runs outside CI traced to the
        PMOS side of the output branch: the rising side's folding source
        falls into triode within the 0.36 V left at 1.35 V and 1.71 V, and
-       the same step settles with a 1.89 V supply. Both cases stand on the
-       pending list.
+       the same step settles with a 1.89 V supply. A ninth attempt, a
+       two-stage OTA whose output is a common-source stage, met the row at
+       ss_cold (1.22 mV on the schematic and 1.34 mV drawn and extracted)
+       and at fs, 1.71 V, 0 C (0.195 mV), once a track-phase input
+       equalised its middle nodes and outputs. It is not kept yet, because a
+       strike on cmc leaves its output common mode hundreds of millivolts
+       high for a whole block and the sample after next misses the 0.1 mV
+       of strike_after. Both cases stand on the pending list.
      - top at ss_cold; fs, 1.71 V, 0 C run once outside CI
    * - X2
      - medium

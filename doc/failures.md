@@ -90,6 +90,73 @@ source and the cascode share the same 0.36 V. An output stage that needs one
 device's saturation voltage at each end, such as a common-source second
 stage behind the folded cascode, is the structure to try next.
 
+- Attempt 9, a two-stage OTA, is not kept yet. The folded cascode stays as the first
+  stage, but its cascodes now drive internal nodes midp and midn near
+  0.55 V, which move only about 20 mV at full scale, so the folding sources
+  and cascodes stay saturated. A PMOS common-source device on each side,
+  over an NMOS sink on cmc, drives the output and needs only its own
+  saturation voltage at 0.35 and 1.35 V. cmc keeps the sense it had, so the
+  switched-capacitor CMFB still closes a one-node loop at the outputs, and a
+  local loop sets the middle nodes' common mode by sensing them with small
+  replicas of the output devices and steering the folding sources' gate
+  (pfold). Controlling the first stage from cmc instead would have made the
+  CMFB loop positive through the inverting second stage. The first cut
+  settled a +-1 V step at ss_cold to 0.11 mV at 94.5 ns in a deck outside CI
+  (3.1 mV with the folded cascode), and its gain at the swing ends was above
+  80 dB at every corner and 1.71 V crossing.
+- Its noise was 417 uV against 250: with 1.5 pF of Miller capacitance and no
+  load across the outputs, the output devices' noise above the 80 to 100 MHz
+  crossing ran on to GHz. Trading Miller capacitance, nulling resistance and
+  capacitance across the outputs on the schematic gave 268 uV with 58.5
+  degrees at ff_hot (2.25 pF, 1 pF, 2.35 kOhm), 281 uV and 57.8 degrees with
+  the output current 1.29 times higher, 49.6 degrees with 0.7 kOhm, 261 uV
+  and 80.8 degrees with 0.5 pF across the outputs, and 232 uV with 57
+  degrees (2.25 pF, 1 pF, 1.2 kOhm). Halving the output stage left 54
+  degrees at ss_cold, because 1.2 kOhm fell below 1/gm of the output
+  device. 2.9 pF, 1 pF and 1.2 kOhm give 219.6 uV and 65.7 degrees on the
+  schematic.
+- In the whole circuit the trim search did not converge at any corner
+  (offsets of -406 and +68 mV at ss_cold). While the OTA runs open loop in
+  calibration, the CMFB shorts the outputs in every track phase, and the
+  Miller capacitors kick the middle nodes by about 0.4 V. Nothing restored
+  them, since the first stage's time constant is microseconds, so the output
+  stage drove its current into the output short, the outputs stayed 0.4 to
+  0.64 V apart with their common mode near 1.0 V, the CMFB stored that, and
+  each trial's output at the strobe repeated the previous decision. An LVT
+  clamp between the middle nodes kept the cascodes saturated but did not
+  help (983 mV). The OTA now has a track-phase input, ph1, which shorts midp
+  to midn, the two Miller nulling nodes to each other, and the outputs to
+  each other. The output short is LVT, because the outputs sit at 0.85 to
+  1 V in track, where a standard NMOS barely conducts at 1.71 V and 0 C, and
+  with the CMFB's short alone a trial started 30 mV from the last one.
+  With these, the trim search ran straight through at every corner (wake-up
+  3.295 us), and on the schematic the whole-circuit error was 0.070, 1.22,
+  0.026 and 0.195 mV at tt, ss_cold, ff_hot and fs, 1.71 V, 0 C, with the
+  gain at the swing ends at least 81 dB under mismatch, noise 214 to 231 uV,
+  hold error 0.093 mV at ss_cold, and offsets within 0.9 mV. Drawn (164 x
+  195 um, zero DRC errors, LVS match) and extracted, it gave 1.34 mV at
+  ss_cold on the top bench and differential margins of 69.3, 77.9 and 64.4
+  degrees.
+- It is not kept because a strike on cmc upsets the output common mode for
+  a whole block. Electrons on cmc at ss_cold cut the output sinks, which now
+  carry the whole 137 uA class-A current of each output, and the outputs
+  rise to about 1.47 V. In the next track cmc is returned to cmref, but the
+  charge that it shares pulls cmref down by 13 to 23 mV, and at this current
+  a few millivolts on cmc is tens of microamps that the CMFB's NMOS shorts to
+  vcmo can't carry (their source sits at 0.85 V, so at ss_cold they barely
+  conduct). The output common mode therefore stays 280 to 630 mV high through
+  the track, the CMFB samples it, and it is still 225 to 420 mV high in the
+  next hold and 120 to 270 mV high at the end of the sample after it. The
+  strike bench's sample after next misses by 0.13 to 0.28 mV against 0.1 mV
+  (the strike_after row), although the next samples meet 1 mV. PMOS halves
+  on the CMFB's output shorts, or LVT shorts, left it at 0.30 mV in a deck
+  outside CI. In normal operation the same weak shorts leave the output
+  common mode at 0.93 to 0.95 V in track against vcmo at 0.85 V. The next
+  step is to put most of each output sink on a fixed bias and only a share
+  on cmc, with the cmref replica split the same way, so that cmc and cmref
+  move the output current several times less. The candidate's schematic,
+  bias and layout are kept outside the repository.
+
 ## Trim DAC
 
 - Binary ratios were off by up to 30%, because the kit's models are binned by
