@@ -81,7 +81,7 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-b30c249 (2026-12-21), which ran the whole sign-off of the three
+d547275 (2026-12-21), which ran the whole sign-off of the three
 configurations. The OTA and the CMFB are simulated as extracted from their
 layouts (capacitance only), and the other leaves as schematics with estimated
 wire loads. Model rows come from the real-number model, with parameters from
@@ -95,11 +95,11 @@ specification. `doc/datasheet.md` gives the same run with its curves.
 |---|---|---|---|---|---|
 | hold error | 0.5 mV | 0.005 mV | 0.21 mV | 0.008 mV | hold |
 | next-sample error after 0.5 pC of electrons on a top or bottom plate | 1 mV | 0.005 mV | 0.21 mV | 0.008 mV | strike |
-| next-sample error after 0.5 pC of electrons on a loop net or a folding node (own) | 1 mV | 0.019 mV | 0.77 mV | 0.017 mV | strike |
-| next-sample error after 0.5 pC of holes on a loop net or a folding node (own) | 1 mV | 0.031 mV | 0.90 mV | 0.015 mV | strike |
-| sample after the next one against the unstruck reference block (own) | 0.1 mV | 0.0004 mV | 0.057 mV | 0.0001 mV | strike |
+| next-sample error after 0.5 pC of electrons on a loop net or a folding node (own) | 1 mV | 0.015 mV | 0.77 mV | 0.013 mV | strike |
+| next-sample error after 0.5 pC of holes on a loop net or a folding node (own) | 1 mV | 0.030 mV | 0.94 mV | 0.015 mV | strike |
+| sample after the next one against the unstruck reference block (own) | 0.1 mV | below 0.0001 mV | 0.040 mV | below 0.0001 mV | strike |
 | struck-sample error, plates (printed) | none | 47 mV | 41 mV | 56 mV | strike |
-| struck-sample error, holes on a loop net (printed) | none | 11.6 mV | 61 mV | 0.67 mV | strike |
+| struck-sample error, holes on a loop net (printed) | none | 11.6 mV | 63 mV | 0.68 mV | strike |
 | offset after calibration | within 4 mV | 0.20 to 1.12 mV | -0.10 to 1.04 mV | 0.39 to 1.34 mV | offset |
 | offset at mid-code (printed) | none | -2.8 to 2.7 mV | -2.7 to 2.7 mV | -2.9 to 2.7 mV | offset |
 | offset with clk 30 ns early or late, two seeds (own) | within 4 mV | | 0.50 to 0.85 mV | | offset |
@@ -299,17 +299,19 @@ with the filter's delay at zero, because a delay that the logic schedules by
 itself stops ngspice with a time reversal whenever ngspice steps back in
 time.
 
-On eight cores the clean-clone run of commit b30c249 took 36.7 minutes and
-268 CPU minutes, over the 30 minutes that CI aims at, and stands on the
-pending list. The run times below are the wall times of each run in it,
-with the machine fully loaded. The strike bench, with its seventeen blocks
-of electrons and holes, takes 28 to 33 minutes a corner and starts at once,
-so it sets the end of the run, and its time-out is 45 minutes. The hold
-bench takes about 7.5 minutes a corner, the offset rows 34 whole-circuit
-transients of about 2.6 minutes, the top bench 6.1 minutes a corner, the
-standby bench 2.3 to 2.9 and the model bench 9.4 minutes a corner on three
-threads. The faults took 2.6 minutes after every other
-check. The flow ran beside the sign-off, which reached the flow and standby
+On eight cores the clean-clone run of commit d547275 took 40.0 minutes and
+269 CPU minutes, over the 30 minutes that CI aims at, and stands on the
+pending list (the run of b30c249 took 36.7 minutes). The run times below
+are the wall times of each run in it, with the machine fully loaded, where
+each run goes about twice as slowly as alone. The strike bench, with its
+seventeen blocks of electrons and holes, takes 28 to 32 minutes a corner
+(about 14 alone) and starts at once, and its time-out is 45 minutes. The
+hold bench takes about 11 minutes a corner, the offset rows 34
+whole-circuit transients of 2.1 to 4.4 minutes, the top bench 6.5 minutes
+a corner, the standby bench 2.7 to 3.6 and the model bench 10 minutes a
+corner on three threads. Sign-off starts the model bench 26 minutes in, so
+it sets the end of the run, and the faults took 2.8 minutes after every
+other check. The flow ran beside the sign-off, which reached the flow and standby
 benches after it had ended, so neither waited for it. The
 offset bench keeps ngspice's truncation tolerance of 7, which ngspice
 lowers to 1 when XSPICE devices (the controller's bridges) are present; its

@@ -154,8 +154,10 @@ stage behind the folded cascode, is the structure to try next.
   common mode at 0.93 to 0.95 V in track against vcmo at 0.85 V. The next
   step is to put most of each output sink on a fixed bias and only a share
   on cmc, with the cmref replica split the same way, so that cmc and cmref
-  move the output current several times less. The candidate's schematic,
-  bias and layout are kept outside the repository.
+  move the output current several times less. The drawn candidate also
+  simulates more slowly: its strike bench at ss_cold had used 22.6 minutes
+  of CPU, against 14 for today's OTA, when it was stopped unfinished. The
+  candidate's schematic, bias and layout are kept outside the repository.
 
 ## Trim DAC
 
@@ -511,3 +513,11 @@ stage behind the folded cascode, is the structure to try next.
   carries a long hold, so the loops enter each strike from a slightly
   different state. The sample after next follows the long hold, so it has
   190 ns more to recover (0.040 against 0.057 mV at ss_cold).
+- The clean-clone run of d547275, with that strike bench, still took 40.0
+  minutes (36.7 for b30c249). With every core busy each run goes about twice
+  as slowly as alone, on these eight cores, so the strike runs took 28 to 32
+  minutes, and the hold and offset runs took 30 to 45% longer than in the
+  run of b30c249 although neither changed. Sign-off started the model bench
+  26 minutes in, it ended at 36.5 minutes, and the faults took 2.8 more. The
+  run time stays on the pending list, and the benches' work as a whole must
+  shrink by about a quarter to meet it.
