@@ -154,7 +154,17 @@ stage behind the folded cascode, is the structure to try next.
   common mode at 0.93 to 0.95 V in track against vcmo at 0.85 V. The next
   step is to put most of each output sink on a fixed bias and only a share
   on cmc, with the cmref replica split the same way, so that cmc and cmref
-  move the output current several times less. The drawn candidate also
+  move the output current several times less. On the schematic, three
+  quarters of each sink on nbias with a quarter on cmc, the cmref replica
+  split the same way, and LVT output shorts 16/0.15 in the CMFB in place of
+  the standard 4/0.15 ones brought the output common mode back within
+  8 mV by the end of the next track, and the strike bench at ss_cold gave
+  0.0007 mV after next (0.061, 0.069 and 0.063 mV next, for the plates,
+  loop nets and holes) with a whole-circuit error of 1.15 mV. The split
+  alone, or the LVT shorts alone, left 0.06 to 0.42 mV. This version is
+  not drawn yet, the replica is tuned at ss_cold only (output common mode
+  0.81 to 0.83 V at tt), and the OTA gain, hold, noise and start-up rows
+  have not been run on it. The drawn candidate also
   simulates more slowly: its strike bench at ss_cold had used 22.6 minutes
   of CPU, against 14 for today's OTA, when it was stopped unfinished. The
   candidate's schematic, bias and layout are kept outside the repository.
