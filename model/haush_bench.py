@@ -114,7 +114,7 @@ def block_parameters(env, outputs):
     loop = measure.read_values(text, [
         "gain_low", "gain_mid", "gain_high", "trim_drive_0", "trim_drive_16", "trim_drive_31",
         "preamp_offset", "preamp_gain", "preamp_noise", "c_sister", "c_top", "c_input",
-        "loop_3db", "ota_noise"])
+        "loop_3db", "ota_noise", "ota_noise_density"])
 
     c_s = 2 * loop["c_sister"]
     c_p = 2 * loop["c_top"]
@@ -171,6 +171,11 @@ def block_parameters(env, outputs):
         "cal_gain": 2 * math.pi * loop["loop_3db"] * HOLD,
         "comp_offset": loop["preamp_offset"] / loop["preamp_gain"],
         "comp_noise": loop["preamp_noise"] / loop["preamp_gain"],
+        # The OTA's own noise integrates with the offset over one hold, so a
+        # white density S at the held output adds sqrt(S / 2T) to the offset
+        # that each decision sees. Slower noise is common to every trial of a
+        # search and moves the offset alone.
+        "cal_noise": loop["ota_noise_density"] / math.sqrt(2 * HOLD),
     }
     return parameters, loop["loop_3db"]
 

@@ -34,7 +34,7 @@ module haush_model (
       "gain_low", "gain_mid", "gain_high", "out_low", "out_mid", "out_high",
       "ota_noise", "output_limit",
       "trim_level_0", "trim_level_16", "trim_level_31", "trim_lsb",
-      "cal_gain", "comp_offset", "comp_noise",
+      "cal_gain", "comp_offset", "comp_noise", "cal_noise",
       "strike_charge_1", "strike_charge_2", "strike_charge_3", "strike_charge_4",
       "strike_struck_1", "strike_struck_2", "strike_struck_3", "strike_struck_4",
       "strike_next_1", "strike_next_2", "strike_next_3", "strike_next_4"
@@ -266,7 +266,7 @@ module haush_model (
       next_error = 0.0;
       vin_before = 0.0;
     end else if (cal) begin
-      held = get("cal_gain") * residual_offset;
+      held = get("cal_gain") * (residual_offset + get("cal_noise") * normal());
       decision = held + get("comp_offset") + get("comp_noise") * normal();
       comp <= decision > 0.0;
       vout <= held > limit ? limit : (held < -limit ? -limit : held);

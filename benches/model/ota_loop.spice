@@ -162,5 +162,10 @@ print loop_3db
 noise v(outp,outn) vfeed_p dec 20 1k 20G
 let ota_noise = onoise_total
 print ota_noise
+
+* output density at 1 MHz, for the calibration's decisions
+noise v(outp,outn) vfeed_p lin 1 1meg 1meg
+let ota_noise_density = onoise_spectrum
+print ota_noise_density
 .endc
 .end

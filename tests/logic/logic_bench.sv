@@ -15,6 +15,14 @@ module logic_bench;
   // cycles from the release of pd_req to ready, a search rerun included
   localparam int WAKE_CYCLES = 7 + 2 * (5 + 2) + 2;
 
+  // The wake-up row ends at the first settled sample, which the transistor
+  // benches read 142.5 ns after the clk edge that raises ready.
+  localparam real WAKE_LIMIT_NS = 4000.0;
+  localparam real EDGE_TO_SAMPLE_NS = 142.5;
+
+  // offsets of the fine sweep, about one sigma of the decision noise apart
+  localparam int FINE_OFFSETS = 1001;
+
   logic clk = 1'b0;
   logic extra_edge = 1'b0;
   logic pd_req = 1'b1;
@@ -29,6 +37,8 @@ module logic_bench;
   int cases = 0;
   int changes = 0;
   bit watching = 1'b0;
+  real released_at = 0.0;
+  real worst_wakeup = 0.0;
 
   haush_ctrl #(
       .PD_DELAY_NS(FILTER_NS)
@@ -54,6 +64,8 @@ module logic_bench;
 
   always @(trim, ready, cal, preset, pd_ana) if (watching) changes++;
 
+  always @(negedge pd_req) released_at = $realtime;
+
   // parameters of the calibration path
   real lsb, threshold, noise_margin;
   real level[32];
@@ -61,7 +73,7 @@ module logic_bench;
   task automatic read_parameters();
     string path, name, line;
     int file, count;
-    real value, cal_gain, comp_offset, comp_noise;
+    real value, cal_gain, comp_offset, comp_noise, cal_noise;
     real low, middle, high;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_bench: no +params=FILE");
     file = $fopen(path, "r");
@@ -76,6 +88,7 @@ module logic_bench;
         "cal_gain": begin cal_gain = value; count++; end
         "comp_offset": begin comp_offset = value; count++; end
         "comp_noise": begin comp_noise = value; count++; end
+        "cal_noise": begin cal_noise = value; count++; end
         "trim_level_0": begin low = value; count++; end
         "trim_level_16": begin middle = value; count++; end
         "trim_level_31": begin high = value; count++; end
@@ -84,11 +97,11 @@ module logic_bench;
       endcase
     end
     $fclose(file);
-    if (count != 7) $fatal(1, "logic_bench: %s lacks calibration parameters", path);
+    if (count != 8) $fatal(1, "logic_bench: %s lacks calibration parameters", path);
     for (int code = 0; code < 32; code++)
       level[code] = code <= 16 ? low + (middle - low) * code / 16.0 : middle + (high - middle) * (code - 16) / 15.0;
     threshold = -comp_offset / cal_gain;
-    noise_margin = 5.0 * comp_noise / cal_gain;
+    noise_margin = 5.0 * $sqrt((comp_noise / cal_gain) ** 2 + cal_noise ** 2);
   endtask
 
   // a code the comparator can settle on: comp high at it and low at the code above,
@@ -177,11 +190,12 @@ module logic_bench;
     pd_req = 1'b0;
   endtask
 
-  // cycles until ready, or -1
-  task automatic wait_ready(output int cycles);
+  // cycles until ready, or -1, and the time of the edge that raised it
+  task automatic wait_ready(output int cycles, output real edge_time);
     cycles = -1;
     for (int cycle = 1; cycle <= WAKE_CYCLES; cycle++) begin
       @(posedge clk);
+      edge_time = $realtime;
       #1;
       if (ready && !cal) begin
         cycles = cycle;
@@ -190,12 +204,22 @@ module logic_bench;
     end
   endtask
 
-  task automatic settled(input string what);
+  // Wake-ups from power-down are held to the wake-up row. A search that an
+  // upset or a trim_load starts may take longer.
+  task automatic settled(input string what, input bit timed = 1'b1);
     int cycles;
-    wait_ready(cycles);
+    real edge_time, wakeup;
+    wait_ready(cycles, edge_time);
     expect_that(cycles > 0, $sformatf("%s: not ready %0d cycles after the release", what, WAKE_CYCLES));
-    if (cycles > 0)
+    if (cycles > 0) begin
+      wakeup = edge_time - released_at + EDGE_TO_SAMPLE_NS;
+      if (timed) begin
+        if (wakeup > worst_wakeup) worst_wakeup = wakeup;
+        expect_that(wakeup < WAKE_LIMIT_NS, $sformatf("%s: first settled sample %.1f ns after the release, code %0d",
+                                                      what, wakeup, trim));
+      end
       expect_that(code_allowed(trim, offset), $sformatf("%s: code %0d for an offset of %.2f LSB", what, trim, offset / lsb));
+    end
   endtask
 
   task automatic calibrate(input real offset_lsb, input string what);
@@ -229,6 +253,18 @@ module logic_bench;
 
     // offsets over and beyond the trim range
     for (int step = -80; step <= 80; step++) calibrate(step / 4.0, $sformatf("offset %.2f LSB", step / 4.0));
+
+    // fine offsets, so that decisions land within the noise of a trim level,
+    // each released just after a clk edge, the latest phase for the wake-up
+    for (int index = 0; index < FINE_OFFSETS; index++) begin
+      real offset_lsb;
+      offset_lsb = -14.0 + 28.0 * index / (FINE_OFFSETS - 1);
+      offset = offset_lsb * lsb;
+      power_down();
+      @(posedge clk);
+      #1 pd_req = 1'b0;
+      settled($sformatf("fine offset %.3f LSB", offset_lsb));
+    end
 
     // pd_req pulses below the filter delay, then above it
     calibrate(7.25, "before the pd_req pulses");
@@ -278,7 +314,7 @@ module logic_bench;
     #1;
     expect_that(ready && !cal && trim == trim_in, $sformatf("trim_load seen on two edges: trim %0d", trim));
     wait (cal);
-    settled("search after the fall of trim_load");
+    settled("search after the fall of trim_load", 1'b0);
 
     // pd_req in the middle of the search
     for (int decision = 0; decision < 7; decision++) begin
@@ -304,7 +340,7 @@ module logic_bench;
         repeat (decision + 1) @(negedge clk);
         #(PERIOD / 4) extra_edge = 1'b1;
         #10 extra_edge = 1'b0;
-        settled($sformatf("extra clock edge after decision %0d", decision));
+        settled($sformatf("extra clock edge after decision %0d", decision), 1'b0);
       end
     end
 
@@ -343,6 +379,7 @@ module logic_bench;
       end
     end
 
+    $display("latest first settled sample of a wake-up: %.1f ns after the release", worst_wakeup);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;
