@@ -86,6 +86,7 @@ TITLES = {
     "model_blocks_hold_error": "Model's own hold error, short bench",
     "logic_bench": "Controller bench failures",
     "logic_reset": "Unknown outputs after reset",
+    "logic_wakeup": "Wake-up with the calibration's decision noise, controller bench",
     "flow_violations": "Routing, DRC and antenna violations of the controller",
     "flow_setup": "Worst setup slack of the controller",
     "flow_hold": "Worst hold slack of the controller",
@@ -604,7 +605,7 @@ TIMING = """\
 | ph2, hold | 95 ns |
 | gap between ph1 and ph2 | 5 ns on each side |
 | clk rising edge | middle of ph1, within 30 ns either way |
-| wake-up, pd_req release to the first settled sample | under 4 us |
+| wake-up, pd_req release to the first settled sample | under 4 us, a disputed check trial included |
 
 The three phases must not overlap. The controller reads the latch that fired when ph2 fell, so clk
 must rise during the following ph1. The benches drive every phase and clk through 100 ohm with 0.3 ns
@@ -623,9 +624,12 @@ ties the outputs to vcmo and the common-mode control node to its reference while
 then raises cal, shorts the OTA inputs to vcmi and runs the OTA open loop, so that its offset integrates
 on the output load during each ph2. The latch decides at the end of ph2, and the controller keeps or
 clears one trim bit at the next clk edge, from the top bit down. Two check trials then confirm that
-the comparator flips between the final code and the one above it, and the search runs again if it does
-not. The controller then drops cal and raises ready. The wake-up row of the results gives the time from
-the fall of pd_req to the first sample within 1 mV of its settled value.
+the comparator flips between the final code and the one above it. Noise near a trim level can fail a
+check, so a failed check is decided once more. If it fails again, the code steps across that level and
+one trial of the level beyond must pass, and only a failure there starts the search again. A disputed
+level adds one or two clock periods. The controller then drops cal and raises ready. The wake-up rows
+of the results give the time from the fall of pd_req to the first sample within 1 mV of its settled
+value, on the noiseless transistors and in the controller bench with the calibration's decision noise.
 
 A known code can be loaded from trim_in with trim_load in place of the search.
 """

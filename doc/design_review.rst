@@ -8,7 +8,8 @@ the plan added the cases H1 to H5, and the first circuits added D1 to D5. A
 review of the first circuit's netlists and waveforms added V1 to V8, and runs
 at crossed corners added X1 to X3. A review of the drawn core added V9 and
 X4, and a review of the plan for the model, the logic's implementation and
-the datasheet added W1 to W5, with W6 run against the landed controller.
+the datasheet added W1 to W5, with W6 and W7 run against the landed
+controller.
 A review of the plan to draw the sampling path and the bias added L1 to L5,
 of which L4, the run time, is covered here and the others are not yet.
 Where a case is not covered yet, the table says so and gives the reason.
@@ -447,7 +448,7 @@ Where a case is not covered yet, the table says so and gives the reason.
        distance between two copies of one bit. Each copy has its own clock
        gate. After the search, two check trials confirm that the comparator
        flips between the final code and the one above, and the search runs
-       again if it does not.
+       again only when a second level fails (W7).
      - flow (flow_copy_distance, flow_flops, flow_untripled), logic (extra
        clock edge during the search)
    * - W6
@@ -460,6 +461,13 @@ Where a case is not covered yet, the table says so and gives the reason.
      - logic (a 20 ns transient on one copy's next word across a clock edge,
        and one upset of each flip-flop of one copy), and the fault
        voter_pair
+   * - W7
+     - high
+     - OTA noise near a trim level failed 25 of 1001 wake-ups of the logic
+       bench, whose search rerun put the first settled sample past 4.5 us.
+     - A failed check is decided again, then steps the code across that
+       level.
+     - logic (fine offsets, logic_wakeup)
    * - L4
      - medium
      - CI took 35.5 minutes, and the drawn path and bias will add about 20 CPU

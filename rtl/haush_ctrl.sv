@@ -3,10 +3,11 @@
 // Wake-up and calibration controller. A pd_req that outlasts its filter resets
 // the controller and powers the analog blocks down, and its fall wakes them at
 // once. After a bias wait with preset high, a five-cycle binary search sets the
-// trim, two check trials confirm that the comparator flips between the final
-// code and the one above, and the search runs again if it does not. Three copies
-// keep their own flip-flops, clock gate, voter and next-state logic, and their
-// outputs are voted once more.
+// trim and two check trials confirm that the comparator flips between the final
+// code and the one above. A failed check is decided again, and if it fails twice
+// the code steps across that level and one trial beyond it must pass, else the
+// search runs again. Three copies keep their own flip-flops, clock gate, voter
+// and next-state logic, and their outputs are voted once more.
 module haush_ctrl #(
     parameter int  WAIT_CYCLES = 7,
     parameter real PD_DELAY_NS = 0.0
@@ -105,6 +106,7 @@ module haush_ctrl_copy #(
 
   localparam int COUNT_BITS = WORD - 14;
   localparam logic [2:0] WAITING = 3'd0, SEARCH = 3'd1, CHECK = 3'd2, DONE = 3'd3, LOADED = 3'd4;
+  localparam logic [2:0] RETRY = 3'd5, VERIFY = 3'd6;
   localparam logic [4:0] MID_CODE = 5'b10000;
   localparam logic [WORD-1:0] RESET_WORD = {WAITING, {COUNT_BITS{1'b0}}, 3'd4, MID_CODE, 3'b000};
 
@@ -116,7 +118,7 @@ module haush_ctrl_copy #(
   logic [2:0] bit_index, next_bit_index;
   logic [4:0] code, next_code, check_code;
   logic release_sync, load_sync, load_confirm;
-  logic load_high, load_low, wait_over, check_passed;
+  logic load_high, load_low, wait_over, checking, check_passed;
 
   // reset and clock gates of this copy
   assign reset = pd_req & pd_late;
@@ -154,7 +156,8 @@ module haush_ctrl_copy #(
   // the code above, which must bring it low. We try both sides, although the last
   // search trial already decided one of them, because an extra clock edge just
   // before that trial hands it the previous decision. At the ends of the range
-  // the side beyond the end is not checked.
+  // the side beyond the end is not checked. RETRY and VERIFY try the same codes.
+  assign checking = mode == CHECK || mode == RETRY || mode == VERIFY;
   assign check_code = (bit_index == 3'd1 || code == 5'd31) ? code : code + 5'd1;
   assign check_passed = bit_index == 3'd1 ? comp || code == 5'd0 : !comp || code == 5'd31;
 
@@ -182,6 +185,27 @@ module haush_ctrl_copy #(
             next_mode = bit_index == 3'd0 ? DONE : CHECK;
             next_bit_index = 3'd0;
           end else begin
+            next_mode = RETRY;
+          end
+        end
+        RETRY: begin
+          // The same trial once more. A pass leaves the code as it is, because the
+          // failed check was noise at that level or a stale decision. A second
+          // failure puts that level on the other side of the offset, so the code
+          // steps across it, and only the level beyond remains to be tried.
+          next_mode = VERIFY;
+          if (check_passed) begin
+            if (bit_index == 3'd0) next_mode = DONE;
+            next_bit_index = 3'd0;
+          end else begin
+            next_code = bit_index == 3'd1 ? code - 5'd1 : code + 5'd1;
+          end
+        end
+        VERIFY: begin
+          // a second failed level is no noise, so the search starts again
+          if (check_passed) begin
+            next_mode = DONE;
+          end else begin
             next_mode = SEARCH;
             next_code = MID_CODE;
             next_bit_index = 3'd4;
@@ -205,9 +229,9 @@ module haush_ctrl_copy #(
 
   // outputs of this copy
   assign preset = mode == WAITING;
-  assign cal = mode == SEARCH || mode == CHECK;
+  assign cal = mode == SEARCH || checking;
   assign ready = mode == DONE || mode == LOADED;
-  assign trim = mode == CHECK ? check_code : code;
+  assign trim = checking ? check_code : code;
 
 endmodule
 

@@ -13,7 +13,7 @@ module logic_bench;
   localparam int FLOPS = WORD + 2;
 
   // cycles from the release of pd_req to ready, a search rerun included
-  localparam int WAKE_CYCLES = 7 + 2 * (5 + 2) + 2;
+  localparam int WAKE_CYCLES = 7 + 2 * (5 + 4) + 2;
 
   // The wake-up row ends at the first settled sample, which the transistor
   // benches read 142.5 ns after the clk edge that raises ready.
@@ -379,7 +379,7 @@ module logic_bench;
       end
     end
 
-    $display("latest first settled sample of a wake-up: %.1f ns after the release", worst_wakeup);
+    $display("wakeup_us = %.4f", worst_wakeup / 1000.0);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

@@ -145,6 +145,52 @@ module haush_ctrl_tb;
     #1;
   endtask
 
+  int clock_edges = 0;
+  always @(posedge clk) clock_edges++;
+
+  // edges from the release to ready
+  task automatic count_to_ready(input int released, output int edges);
+    while (!ready && clock_edges - released < 40) begin
+      @(posedge clk);
+      #1;
+    end
+    edges = clock_edges - released;
+  endtask
+
+  // Decisions of one check trial flipped, as noise at its level would flip them.
+  // The check is decided again, and a second wrong decision steps the code across
+  // that level, with one more trial beyond it.
+  task automatic noisy_check(input real offset, input bit upper, input int flips, input int code,
+                             input int extra_edges);
+    int edges, plain_edges, released;
+    string what;
+    what = $sformatf("offset %.2f, %s check flipped %0d times", offset, upper ? "upper" : "lower", flips);
+    offset_lsb = offset;
+    pd_req = 1'b1;
+    #(PERIOD);
+    wake();
+    count_to_ready(clock_edges, plain_edges);
+
+    pd_req = 1'b1;
+    #(PERIOD);
+    wake();
+    released = clock_edges;
+    while (!(dut.copies[0].copy.mode == 3'd2 && dut.copies[0].copy.bit_index == (upper ? 3'd0 : 3'd1))
+           && clock_edges - released < 40) begin
+      @(posedge clk);
+      #1;
+    end
+    disturb = 1'b1;
+    repeat (flips) @(negedge clk);
+    #1 disturb = 1'b0;
+    count_to_ready(released, edges);
+    #1;
+    check(ready && trim == code, $sformatf("%s: code %0d, expected %0d", what, trim, code));
+    if (extra_edges >= 0)
+      check(edges == plain_edges + extra_edges, $sformatf("%s: ready after %0d edges, %0d without the flips",
+                                                          what, edges, plain_edges));
+  endtask
+
   task automatic watch();
     held_trim = trim;
     changes = 0;
@@ -294,6 +340,14 @@ module haush_ctrl_tb;
     wait_ready(30);
     #1;
     check(ready && trim == expected(3.0), $sformatf("wrong first decision gave code %0d", trim));
+
+    // check trials near a level
+    noisy_check(5.45, 1'b1, 1, 20, 1);
+    noisy_check(5.45, 1'b1, 2, 21, 2);
+    noisy_check(4.55, 1'b0, 1, 20, 1);
+    noisy_check(4.55, 1'b0, 2, 19, 1);
+    noisy_check(5.45, 1'b1, 3, 20, -1);
+    noisy_check(4.55, 1'b0, 3, 20, -1);
 
     // one flipped copy is outvoted and rewritten
     offset_lsb = 9.1;

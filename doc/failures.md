@@ -359,6 +359,23 @@ stage behind the folded cascode, is the structure to try next.
   adds a cycle: wake-up at tt went from 2.90 to 3.30 us.
 - `make test` now counts 57 flip-flops: three copies of the 17-bit state word
   and of the two first synchroniser stages, which stay private to each copy.
+- Noise on the comparator's decisions failed a check trial in a few wake-ups
+  in every hundred. Most of it is the OTA's own input noise integrated over
+  the 95 ns of each calibration hold, 27.5 uV referred to the held output at
+  tt (0.023 of the trim LSB), against 6.6 uV for the preamp. Any failed check
+  reran the whole search from mid-code, seven clock periods, so the first
+  settled sample came at 4.5 to 4.7 us, and a second failure at the same
+  offset left the controller not ready for longer. The transistor benches are
+  noiseless, and the logic bench gave the model the preamp's noise alone and
+  allowed one rerun, so none of them saw it. The model now adds the OTA's
+  noise from the 1 MHz density of the hold configuration, and the logic bench
+  wakes at 1001 offsets spread over the trim range, each released just after
+  a clk edge, with every wake-up held to 4 us. 25 of those failed on that
+  controller. A failed check is now decided once more. A pass leaves the code
+  as it was, while a second failure steps the code across that level and one
+  trial of the level beyond must pass, else the search runs again. A disputed
+  level costs one or two clock periods, and the latest first settled sample
+  in the logic bench is now at 3.74 us.
 
 ## Controller flow
 
