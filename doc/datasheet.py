@@ -92,7 +92,7 @@ TITLES = {
     "flow_hold": "Worst hold slack of the controller",
     "strike_loops": "Next-sample error after 0.5 pC on a loop net",
     "strike_holes": "Next-sample error after 0.5 pC of holes on a loop net",
-    "switch_stress": "Supply less the worst switch terminal voltage",
+    "switch_stress": "Supply less the worst terminal voltage of the input, flip and top-plate switches",
     "ota_gain": "OTA gain at output swing ends",
     "ota_gain_mismatch": "OTA gain at output swing ends, mismatch",
     "offset_clk_skew": "Offset after calibration, clk 30 ns early or late",
@@ -589,7 +589,7 @@ PORTS = """\
 | vcmo | input | output common-mode reference, 0.85 V |
 | ph1, ph1e, ph2 | input | track, early end of track (bottom-plate sampling), hold |
 | clk | input | controller clock, rising in the middle of ph1 |
-| pd_req | input | power-down request, asynchronous, ignoring pulses shorter than the controller's filter delay |
+| pd_req | input | power-down request, asynchronous, ignoring pulses shorter than the controller's filter delay; must be high while the supply ramps; the controller starts only from its fall |
 | trim_load, trim_in[4:0] | input | trim_load high on two clock edges loads trim_in in place of the search, and its fall starts a new search |
 | ready | output | trim done, samples valid |
 | cal | output | calibration running |

@@ -111,7 +111,7 @@ specification. `doc/datasheet.md` gives the same run with its curves.
 | output common mode at the end of hold, vcmo 0.85 V (printed) | none | | 0.836 to 0.865 V | | offset |
 | whole-circuit error over a full-scale staircase | 1.95 mV | 0.53 mV | 4.56 mV (pending) | 0.43 mV | top |
 | wake-up from power-down release | 4 us | 3.29 us | 3.29 us | 3.29 us | top |
-| supply less the worst switch terminal voltage (own) | 0 mV | 151 mV | 119 mV | 193 mV | top |
+| supply less the worst terminal voltage of the input, flip and top-plate switches (own) | 0 mV | 151 mV | 119 mV | 193 mV | top |
 | input-referred noise at 85 C (estimate) | 250 uV rms | 151 uV | 149 uV | 157 uV | noise |
 | supply power at 5 MS/s | 2.5 mW | 0.56 mW | | | power |
 | power-down current, with the routed controller | 10 uA | 1.49 uA | 3.87 uA | 4.84 uA | standby |
@@ -146,8 +146,10 @@ repeats one pair of words) was caught.
 
 The benches also print figures that no row judges. The lowest folding node in
 the hold bench is 0.45, 0.33 and 0.62 V at tt, ss_cold and ff_hot. The worst
-terminal voltage of a path's switches is 1.65, 1.59 and 1.70 V in the top
-bench, at least 119 mV below the supply. In the strike bench it reaches 1.92,
+terminal voltage of a path's input, flip and top-plate switches is 1.65, 1.59
+and 1.70 V in the top bench, at least 119 mV below the supply. The transistors
+inside the bootstrap circuits are not included, and some of them see more
+than the supply around each phase edge. In the strike bench it reaches 1.92,
 1.86 and 1.99 V, where a bottom-plate strike drives the off input switch,
 and any of those voltages exceeds the supply for 0.55, 0.77 and 0.41 ns in
 all over the whole strike run. The tail falls to about 4 mV while a sister
@@ -234,7 +236,8 @@ cores and gave:
 Two cases miss and stand on the pending list: the whole-circuit error at fs,
 1.71 V and 0 C, and the OTA gain below its 72 dB row at the four 1.71 V
 crossings other than sf, where the PMOS cascodes run out of headroom at
-1.35 V. Every switch keeps at least 123 mV below the supply at every crossing.
+1.35 V. The input, flip and top-plate switches keep at least 123 mV below the
+supply at every crossing.
 
 ## Using it
 
@@ -255,7 +258,7 @@ output with such a switch and 1 pF of MIM.
 | vcmi, vcmo | in | OTA input and output common-mode references |
 | ph1, ph1e, ph2 | in | track, early track end, hold |
 | clk | in | controller clock, rising in the middle of ph1 |
-| pd_req | in | power-down request, asynchronous; pulses shorter than the controller's filter delay are ignored |
+| pd_req | in | power-down request, asynchronous; pulses shorter than the controller's filter delay are ignored; must be high while the supply ramps; the controller starts only from its fall |
 | trim_load, trim_in[4:0] | in | load a trim code in place of the search when seen on two clock edges; falling trim_load starts a new search |
 | ready | out | trim done, samples valid |
 | cal | out | calibration running |
