@@ -6,7 +6,7 @@ module logic_bench;
   localparam real PERIOD = 200.0;
 
   // shortest delay of the routed pd_req filter at the fast corner, flow row pd_filter
-  localparam real FILTER_NS = 5.54;
+  localparam real FILTER_NS = 5.58;
 
   // state word of the default WAIT_CYCLES, then the two first synchroniser stages
   localparam int WORD = 17;

@@ -4,7 +4,7 @@
 module reset_test;
 
   localparam real PERIOD = 200.0;
-  localparam real FILTER_NS = 5.54;
+  localparam real FILTER_NS = 5.58;
   localparam int CYCLES = 60;
 
   // every net and flip-flop starts unknown, pd_req included

@@ -375,7 +375,9 @@ stage behind the folded cascode, is the structure to try next.
   as it was, while a second failure steps the code across that level and one
   trial of the level beyond must pass, else the search runs again. A disputed
   level costs one or two clock periods, and the latest first settled sample
-  in the logic bench is now at 3.74 us.
+  in the logic bench is now at 3.74 us. The 27.5 uV are taken at 27 C. Runs
+  outside CI with three times that noise, on seeds 1 to 3, also met 4 us at
+  every wake-up.
 
 ## Controller flow
 
