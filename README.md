@@ -86,7 +86,7 @@ top of the IP. The OTA and the CMFB are drawn by Magic Tcl scripts in
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit
-d547275 (2026-12-21), which ran the whole sign-off of the three
+947baf9 (2026-12-21), which ran the whole sign-off of the three
 configurations. The OTA and the CMFB are simulated as extracted from their
 layouts (capacitance only), and the other leaves as schematics with estimated
 wire loads. Model rows come from the real-number model, with parameters from
@@ -114,7 +114,7 @@ specification. `doc/datasheet.md` gives the same run with its curves.
 | supply less the worst terminal voltage of the input, flip and top-plate switches (own) | 0 mV | 151 mV | 119 mV | 193 mV | top |
 | input-referred noise at 85 C (estimate) | 250 uV rms | 151 uV | 149 uV | 157 uV | noise |
 | supply power at 5 MS/s | 2.5 mW | 0.56 mW | | | power |
-| power-down current, with the routed controller | 10 uA | 1.49 uA | 3.87 uA | 4.84 uA | standby |
+| power-down current, with the routed controller | 10 uA | 1.61 uA | 4.02 uA | 5.03 uA | standby |
 | differential phase margin | 60 deg | 68.5 deg | 68.2 deg | 68.6 deg | stability |
 | common-mode phase margin | 45 deg | 65.5 deg | 69.1 deg | 64.8 deg | stability |
 | bias start-up with its real loads | 2 us | 0.40 us | 0.59 us | 0.27 us | startup |
@@ -127,13 +127,14 @@ specification. `doc/datasheet.md` gives the same run with its curves.
 | strike charge at which the next sample errs by 1 LSB (stretch) | none | above 1 pC | above 1 pC | above 1 pC | model |
 | model's held +-1 V against the transistors' (printed) | none | 0.64 mV | 1.71 mV | 0.59 mV | model |
 | model's next-sample error at 0.1 and 0.7 pC against the transistors' (printed) | none | 0.000004 mV | 0.0004 mV | 0.000003 mV | model |
-| controller bench failures, 477 cases | 0 | 0 | | | logic |
+| controller bench failures, 3653 cases | 0 | 0 | | | logic |
+| latest wake-up of the controller bench with the calibration's decision noise, 1001 offsets each released just after a clk edge (own) | 4 us | 3.74 us | | | logic |
 | controller outputs unknown after reset | 0 | 0 | | | logic |
 | routing, DRC and antenna violations of the controller | 0 | 0 | | | flow |
-| worst setup and hold slack over the slow and fast corners | 0 ns | 97.8 and 0.18 ns | | | flow |
+| worst setup and hold slack over the slow and fast corners | 0 ns | 97.7 and 0.18 ns | | | flow |
 | flip-flops of the routed controller, all in three copies (own) | 57 | 57 | | | flow |
 | least distance between two copies of one flip-flop (own) | 20 um | 48.3 um | | | flow |
-| shortest delay of the routed pd_req filter at the fast corner (own) | 5 ns | 5.54 ns | | | flow |
+| shortest delay of the routed pd_req filter at the fast corner (own) | 5 ns | 5.58 ns | | | flow |
 
 The analog configurations judge the loops with one drawn cell extracted and
 the other drawn cell beside it, extracted as well: the differential margin
@@ -177,14 +178,14 @@ The standby row holds the routed controller as the kit's standard cells.
 The flow writes a standby view of the routed design (`flow/standby.py`).
 It simulates the routed Verilog in Icarus with the kit's cell models,
 with pd_req high, and puts one cell of each type in each input state that
-power-down holds into the bench, weighted by its instance count (170 cells
-for 576 instances). The clock keeps toggling in power-down up to the three
+power-down holds into the bench, weighted by its instance count (210 cells
+for 652 instances). The clock keeps toggling in power-down up to the three
 clock gates, so the clock path from clk to the gates runs in transient with
 the wire capacitance of each net from the flow's extraction. The bench
 prints the analog part, the controller's cells, the clock path and the
-instance count of each cell type beside the total. At ff_hot the 4.84 uA
-are 3.15 uA for the analog IP, 0.05 uA for the controller's cells and
-1.65 uA for its clock path. The kit's cell netlists
+instance count of each cell type beside the total. At ff_hot the 5.03 uA
+are 3.15 uA for the analog IP, 0.06 uA for the controller's cells and
+1.83 uA for its clock path. The kit's cell netlists
 carry no junction areas, so their leakage is the channel's alone, about 60
 times below the kit's Liberty at ff 100 C. At ss_cold the controller's cells
 read 2.5 uA, nearly all of it from the sixteen delay cells of the pd_req
@@ -301,26 +302,27 @@ benches wait for that lock. `make datasheet RUN=build/signoff/haush` writes
 `doc/datasheet.md` and its curves from a finished sign-off run.
 
 The pd_req filter is a chain of sixteen of the kit's delay cells in the
-routed controller, 5.5 ns at the fast corner, and a delay of that value in
+routed controller, 5.6 ns at the fast corner, and a delay of that value in
 the logic bench. The transistor benches run the controller through d_cosim
 with the filter's delay at zero, because a delay that the logic schedules by
 itself stops ngspice with a time reversal whenever ngspice steps back in
 time.
 
-On eight cores the clean-clone run of commit d547275 took 40.0 minutes and
-269 CPU minutes, over the 30 minutes that CI aims at, and stands on the
-pending list (the run of b30c249 took 36.7 minutes). The run times below
-are the wall times of each run in it, with the machine fully loaded, where
-each run goes about twice as slowly as alone. The strike bench, with its
-seventeen blocks of electrons and holes, takes 28 to 32 minutes a corner
-(about 14 alone) and starts at once, and its time-out is 45 minutes. The
-hold bench takes about 11 minutes a corner, the offset rows 34
-whole-circuit transients of 2.1 to 4.4 minutes, the top bench 6.5 minutes
-a corner, the standby bench 2.7 to 3.6 and the model bench 10 minutes a
-corner on three threads. Sign-off starts the model bench 26 minutes in, so
-it sets the end of the run, and the faults took 2.8 minutes after every
-other check. The flow ran beside the sign-off, which reached the flow and standby
-benches after it had ended, so neither waited for it. The
+On eight cores the clean-clone run of commit 947baf9 took 30.3 minutes and
+220 CPU minutes, just over the 30 minutes that CI aims at, and stands on the
+pending list. The run of d547275 took 40.0 minutes and 269 CPU minutes with
+the same analog benches but for one noise point of the model bench, because
+the speed of this machine varies from run to run. With the machine fully loaded each run goes about twice as slowly as
+alone. In the run of 947baf9 the strike bench, with its seventeen blocks of
+electrons and holes, ended 20.5 to 23.7 minutes after the start (about 14
+minutes a corner alone), and its time-out is 45 minutes. The hold bench
+ended after 6.5 to 8.0 minutes. The offset rows are 34 whole-circuit
+transients, of which the clk skew runs at ss_cold ended last, 28 minutes in.
+Sign-off started the model bench about 21 minutes in, and it ran 7.1
+minutes a corner on three threads, so it set the end of the run, and the
+faults took 2.0 minutes after every other check. The flow ran beside the
+sign-off, which reached the flow and standby benches after it had ended, so
+neither waited for it. The
 offset bench keeps ngspice's truncation tolerance of 7, which ngspice
 lowers to 1 when XSPICE devices (the controller's bridges) are present; its
 settled offsets moved by under 20 uV with it. The top bench keeps 1: its
