@@ -26,8 +26,9 @@ it. Noise near a trim level can fail a check, so a failed check is decided
 once more. If it fails again, the code steps across that level and one trial
 of the level beyond must pass, and only a failure there starts the search
 again. A disputed level adds one or two clock periods to the wake-up. The
-controller is kept in three full copies, each with its own flip-flops, clock gate, vote of the
-three state words and next-state logic, and its outputs are voted once more.
+controller is kept in three full copies, each with its own flip-flops, clock
+gate, vote of the three state words and next-state logic, and its outputs
+are voted once more.
 Short pulses on pd_req and trim_load are ignored.
 
 ## Block diagram
@@ -150,10 +151,10 @@ the hold bench is 0.45, 0.33 and 0.62 V at tt, ss_cold and ff_hot. The worst
 terminal voltage of a path's input, flip and top-plate switches is 1.65, 1.59
 and 1.70 V in the top bench, at least 119 mV below the supply. The transistors
 inside the bootstrap circuits are not included, and some of them see more
-than the supply around each phase edge. In the strike bench it reaches 1.92,
-1.86 and 1.99 V, where a bottom-plate strike drives the off input switch,
-and any of those voltages exceeds the supply for 0.55, 0.77 and 0.41 ns in
-all over the whole strike run. The tail falls to about 4 mV while a sister
+than the supply around each phase edge. In the strike bench the same
+voltage reaches 1.92, 1.86 and 1.99 V, where a bottom-plate strike drives
+the off input switch, and any of those voltages exceeds the supply for 0.55,
+0.77 and 0.41 ns in all over the whole strike run. The tail falls to about 4 mV while a sister
 is struck. The struck sample's error passes 1 LSB below 0.01 pC in the model
 at every corner, while the next sample's stays below 1 LSB up to 1 pC, the
 end of the sweep.
