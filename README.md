@@ -24,8 +24,8 @@ latch that are powered only during calibration. Two check trials then
 confirm that the comparator flips between the final code and the one above
 it. Noise near a trim level can fail a check, so a failed check is decided
 once more. If it fails again, the code steps across that level and one trial
-of the level beyond must pass, and only a failure there starts the search
-again. A disputed level adds one or two clock periods to the wake-up. The
+of the level beyond must pass. Only a failure at a second level starts the
+search again. A disputed level adds one or two clock periods to the wake-up. The
 controller is kept in three full copies, each with its own flip-flops, clock
 gate, vote of the three state words and next-state logic, and its outputs
 are voted once more.

@@ -72,8 +72,8 @@ on the output load during each ph2. The latch decides at the end of ph2, and the
 clears one trim bit at the next clk edge, from the top bit down. Two check trials then confirm that
 the comparator flips between the final code and the one above it. Noise near a trim level can fail a
 check, so a failed check is decided once more. If it fails again, the code steps across that level and
-one trial of the level beyond must pass, and only a failure there starts the search again. A disputed
-level adds one or two clock periods. The controller then drops cal and raises ready. The wake-up rows
+one trial of the level beyond must pass. Only a failure at a second level starts the search again. A
+disputed level adds one or two clock periods. The controller then drops cal and raises ready. The wake-up rows
 of the results give the time from the fall of pd_req to the first sample within 1 mV of its settled
 value, on the noiseless transistors and in the controller bench with the calibration's decision noise.
 
